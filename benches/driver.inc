@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------------
+* driver.inc -- whole-driver harness: sources, supplies, external filter
+* ----------------------------------------------------------------------------
+* The deck sets .param xdc (differential DC input, V) before including this.
+* Timing is fixed by count: en rises at 1 us, the run lasts 256 periods after
+* it, and driver_meas.inc averages over the last 128 (26 us to 51 us).
+
+.include ../circuits/integ1.spice
+.include ../circuits/integ2.spice
+.include ../circuits/calmloop.spice
+
+* Solver: the block benches run at reltol 1e-4, which makes a whole-driver run
+* 2.6 times slower than 1e-3. KLU and a looser truncation estimate (trtol 10,
+* chgtol 1e-13) take another 45% off; trtol 20 gave a wrong supply current.
+.option reltol=1e-3 klu trtol=10 chgtol=1e-13
+
+.param tper  = 195.3125n
+.param ten   = 1u
+.param tstop = {ten + 256*tper}
+.param vcmin = 1.65
+
+* clock count (0 runs on) and the level it stops at, for the clock-stop runs
+.param nclk          = 0
+.param clk_stop_high = 0
+
+* supplies through 50 mohm and 1 nH
+vsup   sup    0      {vdd}
+rsup   sup    sup_r  50m
+lsup   sup_r  vdd    1n
+vsupp  supp   0      {vdd}
+rsupp  supp   supp_r 50m
+lsupp  supp_r vddp   1n
+
+* audio input through 100 ohm per side
+vxp    xp     0      dc {vcmin + xdc/2}
+rxp    xp     inp    100
+vxn    xn     0      dc {vcmin - xdc/2}
+rxn    xn     inn    100
+
+* clock 5.12 MHz, 50% duty, 1 ns edges, 50 ohm
+vclk   clks   0      pulse({vdd*clk_stop_high} {vdd*(1 - clk_stop_high)}
++                          {0.5n + clk_stop_high*tper/2} 1n 1n {tper/2 - 1n} {tper} {nclk})
+rclk   clks   clk    50
+
+* enable released after 1 us
+ven    ens    0      pwl(0 0 {ten} 0 {ten + 1n} {vdd})
+ren    ens    en     50
+
+xdut   inp inn clk en outp outn vdd vddp 0 calmloop
+
+* external filter, lumped bench parts: 90 uH + 0.5 ohm, 80 nF each side
+vlp    outp   lp_a   0
+lfp    lp_a   lp_b   90u
+rfp    lp_b   fp     0.5
+cfp    fp     0      80n
+vln    outn   ln_a   0
+lfn    ln_a   ln_b   90u
+rfn    ln_b   fn     0.5
+cfn    fn     0      80n
+
+* 32 ohm earpiece with 15 nF across it
+cld    fp     fn     15n
+rld    fp     fn     32
+
+.save v(fp) v(fn) v(outp) v(outn) v(sup) v(supp) i(vsup) i(vsupp) i(vlp) i(vln)
+.save v(xdut.strb) v(xdut.run) v(clk)

@@ -1,0 +1,176 @@
+* ----------------------------------------------------------------------------
+* clkgen.spice -- non-overlapping phases, strobe, launch and run control
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Gates
+* ----------------------------------------------------------------------------
+* Junction rule for every device: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 um.
+
+.subckt clkgen_inv a y vdd vss wn=1 wp=2 nf=1
+xn      y     a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf={nf} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp      y     a     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 nf={nf} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_inv
+
+.subckt clkgen_nand2 a b y vdd vss wn=2 wp=2
+xna     y     a     ns    vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb     ns    b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa     y     a     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb     y     b     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_nand2
+
+.subckt clkgen_nand3 a b c y vdd vss wn=3 wp=2
+xna     y     a     n1    vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb     n1    b     n2    vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc     n2    c     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa     y     a     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb     y     b     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc     y     c     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_nand3
+
+.subckt clkgen_nor2 a b y vdd vss wn=1 wp=4
+xna     y     a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb     y     b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa     ps    a     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb     y     b     ps    vdd   sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clkgen_nor2
+
+.subckt clkgen_tg a y g gb vdd vss
+xn      a     g     y     vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp      a     gb    y     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends clkgen_tg
+
+* RC delay: both edges delayed by about 0.7 RC
+.subckt clkgen_rcdelay a y vdd vss rl=60 cw=10
+xi1     a     da    vdd   vss   clkgen_inv wn=1 wp=2
+* 60 um of 1 um poly, 20 kohm, into 0.2 pF: about 3 ns, 3.1 ns at ff_cold
+xr      da    db    vss   sky130_fd_pr__res_high_po w=1 l={rl}
+xc      db    vss   sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
+xi2     db    y     vdd   vss   clkgen_inv wn=1 wp=2
+.ends clkgen_rcdelay
+
+* flip-flop on the rising edge of ck, reset while r is high
+.subckt clkgen_dff d ck r rb q vdd vss
+xic     ck    ckb   vdd   vss   clkgen_inv
+xid     ckb   ckd   vdd   vss   clkgen_inv
+xt1     d     ma    ckb   ckd   vdd   vss   clkgen_tg
+xg1     ma    rb    mb    vdd   vss   clkgen_nand2
+xif1    mb    mf    vdd   vss   clkgen_inv
+xt2     mf    ma    ckd   ckb   vdd   vss   clkgen_tg
+xt3     mb    sa    ckd   ckb   vdd   vss   clkgen_tg
+xg2     sa    r     q     vdd   vss   clkgen_nor2
+xif2    q     sf    vdd   vss   clkgen_inv
+xt4     sf    sa    ckb   ckd   vdd   vss   clkgen_tg
+.ends clkgen_dff
+
+* phase line driver for 3 pF
+.subckt clkgen_drv a y vdd vss
+xi1     a     m     vdd   vss   clkgen_inv wn=6 wp=12 nf=2
+* 24/48: 10-90% edge about 1 ns into 3 pF
+xi2     m     y     vdd   vss   clkgen_inv wn=24 wp=48 nf=4
+.ends clkgen_drv
+
+* ----------------------------------------------------------------------------
+* Clock generator
+* ----------------------------------------------------------------------------
+
+.subckt clkgen clk en rdy ib vdd vss p1 p1b p1d p1db p2 p2b p2d p2db strb lnch run rst rstb
+
+* clock input
+xick    clk   clkb  vdd   vss   clkgen_inv wn=2 wp=4
+xick2   clkb  ck    vdd   vss   clkgen_inv wn=2 wp=4
+
+* run register
+xgen    en    rdy   enrb  vdd   vss   clkgen_nand2
+xien    enrb  enr   vdd   vss   clkgen_inv
+xffr    enr   ck    absent present runs vdd vss clkgen_dff
+xffrf   runs  clkb  absent present runf vdd vss clkgen_dff
+
+* gated clock: held high, so p1 is held, while run is low
+xgce    clkb  runs  cke   vdd   vss   clkgen_nand2
+xgceb   cke   ckeb  vdd   vss   clkgen_inv
+
+* p1 path
+xg1     cke   off2d n1    vdd   vss   clkgen_nand2
+xi1     n1    x1    vdd   vss   clkgen_inv
+xd1p    x1    p1    vdd   vss   clkgen_drv
+xd1b    n1    p1b   vdd   vss   clkgen_drv
+xdl1    x1    x1d   vdd   vss   clkgen_rcdelay
+xi1d    x1d   x1db  vdd   vss   clkgen_inv
+xd1d    x1d   p1d   vdd   vss   clkgen_drv
+xd1db   x1db  p1db  vdd   vss   clkgen_drv
+
+* p2 path
+xg2     ckeb  off1d n2    vdd   vss   clkgen_nand2
+xi2     n2    x2    vdd   vss   clkgen_inv
+xd2p    x2    p2    vdd   vss   clkgen_drv
+xd2b    n2    p2b   vdd   vss   clkgen_drv
+xdl2    x2    x2d   vdd   vss   clkgen_rcdelay
+xi2d    x2d   x2db  vdd   vss   clkgen_inv
+xd2d    x2d   p2d   vdd   vss   clkgen_drv
+xd2db   x2db  p2db  vdd   vss   clkgen_drv
+
+* non-overlap feedback from the loaded lines
+xs1     p1db  s1b   vdd   vss   clkgen_inv
+xs1n    p1d   s1b   off1  vdd   vss   clkgen_nor2
+xdn1    off1  off1d vdd   vss   clkgen_rcdelay
+xs2     p2db  s2b   vdd   vss   clkgen_inv
+xs2n    p2d   s2b   off2  vdd   vss   clkgen_nor2
+xdn2    off2  off2d vdd   vss   clkgen_rcdelay
+
+* comparator strobe
+* High from the fall of p2, after a full p2 only, until lnch rises. Ending it there
+* puts the comparator's reset kick on the summing caps while they are still being
+* reset, 20 ns after the evaluation kick, so vcm sees two short opposite steps.
+* skewed sense gates: strb waits until p2 is below 1 V and p2b above 2.2 V, so
+* the evaluation kick finds the p2 switches open
+xs3     p2b   s3b   vdd   vss   clkgen_inv wn=1 wp=8
+xs3n    p2    s3b   p2off vdd   vss   clkgen_nor2 wn=4 wp=2
+xgs     cke   runf  p2off sgo   vdd   vss   clkgen_nand3
+xgsi    sgo   sgoa  vdd   vss   clkgen_inv
+xgsl    sgoa  lnchb strbb vdd   vss   clkgen_nand2
+xds     strbb strb  vdd   vss   clkgen_inv wn=4 wp=8
+
+* bias input
+* 10/2 diode: the bias block sinks 10 uA here
+xmib    ib    ib    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* launch delay
+* The launch node charges through a poly resistor from the rise of the gated clock
+* and is cleared while the gated clock or runf is low, so lnch stays high to the end
+* of p1. An RC sets the delay because the bias current spreads by -37% at ss_cold.
+xgl     cke   runf  lclr  vdd   vss   clkgen_nand2
+xmlp    nlr   lclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 209 um of 0.5 um poly: 140 kohm
+xrl     nlr   nl    vss   sky130_fd_pr__res_high_po w=0.5 l=209
+xmlr    nl    lclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.22 pF: 0.7 RC about 20 ns
+xcl     nl    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+xil1    nl    lnchb vdd   vss   clkgen_inv
+xil2    lnchb lnch  vdd   vss   clkgen_inv wn=2 wp=4
+
+* missing-clock detector
+* Every clock edge empties the timing cap through one of two series pairs.
+xdlc    ck    ckdl  vdd   vss   clkgen_rcdelay
+xidl    ckdl  ckdlb vdd   vss   clkgen_inv
+xmdr1   nmd   ck    nmr1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdr2   nmr1  ckdlb vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdf1   nmd   clkb  nmf1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdf2   nmf1  ckdl  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/2: 1 uA, a tenth of the input diode
+xmmc    nmd   ib    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 15 um square, 0.46 pF: threshold about 450 ns after the last edge
+xcm     nmd   vss   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xim1    nmd   present vdd vss  clkgen_inv
+xim2    present absent vdd vss clkgen_inv
+
+* local decoupling
+* 20 pF: the eight phase drivers draw 10 mA peaks through the supply wiring
+xcdec   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+
+* run outputs
+xir1    runs  runb  vdd   vss   clkgen_inv wn=2 wp=4
+xir2    runb  run   vdd   vss   clkgen_inv wn=4 wp=8
+xir3    runb  rstb  vdd   vss   clkgen_inv wn=4 wp=8
+xir4    runs  rst   vdd   vss   clkgen_inv wn=4 wp=8
+.ends clkgen

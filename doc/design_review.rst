@@ -1,0 +1,132 @@
+=============================
+calmloop design review record
+=============================
+
+1. Method
+=========
+
+The plan was reviewed before any circuit was designed. The reviewers had only
+the specification and the plan, and each worked concrete cases through it by
+reading and by arithmetic with small behavioural loops. No circuit was
+simulated in the review. A second review of the plan, again by reading only,
+added case R2-1. Each finding below is fixed in the plan or in the circuits,
+and each names the bench, printed figure or make target that covers it.
+
+2. Findings
+===========
+
+The table below keeps every finding with its failing case, severity and fix.
+The last column names the run that covers it and its state in this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With en low the bridge pulled both outputs to ground. A bench that
+       starts the filter at VDD/2 then rings the filter common mode (59 kHz,
+       Q near 22, 120 us decay) through the whole run, and the supply power
+       in the window moves by -47 to +37 mW, so idle power and efficiency
+       measure the bench.
+     - high
+     - In the en-low state all four bridge switches are off and a weak
+       divider holds both outputs at VDD/2. Power is the supply energy less
+       the change of energy stored in the external filter, and every
+       whole-driver bench prints the filter common-mode excursion.
+     - Benches idle and drive (``p_supply_w`` in ``benches/driver_meas.inc``,
+       figure ``cm_excursion_mv``). The en-release sweep (1, 2 and 5 us,
+       within 0.2 mW) is not built yet and is listed in ``signoff/pending``.
+   * - 2
+     - The quantization-limited SNDR came from one short record. Over ten
+       tone placements it is 85.4 to 86.6 dB, 84.5 dB with the 1.3 T
+       prefilter of ss_hot and 73.9 dB with 40% duty and a late bridge edge;
+       thermal noise then takes it below 85 dB.
+     - high
+     - A local resonator (g c2 about 2e-4) in the first integrator. The
+       bridge is launched by a clock-derived edge a fixed delay after the
+       strobe, and the clock duty is held to 45 to 55%. Coefficients are to
+       be searched at the real sampling instants over tau, duty, supply and
+       tones.
+     - Resonator capacitor Cg in sc1 (from ``model/coefficients.py``);
+       launch edge lnch in clkgen; strobe-to-bridge delay printed by the
+       drive bench as ``strb_bridge_ns``. The model bench and the sweep of
+       tau, duty and tones are not built yet (``signoff/pending``).
+   * - 3
+     - The OTA's thermal noise is sampled on Cs and Cfb, so its in-band
+       share is its folded closed-loop noise, about 2.6 times what ``.noise``
+       shows up to 20 kHz. The old 7.3 uV total was really about 8.3 uV,
+       which leaves 85.1 dB.
+     - high
+     - Cs = 10 pF (kT/C 4.6 uV) and ota1 scaled to match. The noise estimate
+       adds the in-band ``.noise``, the folded wideband part and kT/C.
+     - Bench noise prints ``inband_uvrms``, ``folded_uvrms`` and
+       ``ktc_uvrms`` apart, with the total ``input_uvrms``.
+   * - 4
+     - The gain at the load is 3 x 32/33 = 2.91 before the prefilter and
+       source load it, and 2.865 at ff_cold, just above the 2.85 floor. A
+       fixed 0.42 V input gives 45 to 47 mW, not the 50 mW that the
+       efficiency row names.
+     - medium
+     - Cs/Cfb = 2.94 centres the gain at the load. The drive bench measures
+       the gain, sets the input for 50 mW and holds the load power to
+       50 +- 0.5 mW.
+     - Bench drive: ``gain_vv`` (rows closed_loop_gain_typical and
+       closed_loop_gain), ``p_load_mw`` (row drive_load_power).
+   * - 5
+     - Full scale at 3.0 V needs a modulation index of about 0.9. The second
+       integrator then peaks at 2.5 times its nominal swing, beyond the
+       folded cascode, and full-scale SNDR falls from 79.7 to 67.6 dB.
+     - medium
+     - The integrators are scaled for index 0.9 at ss_hot, with the OTA
+       swing limits in the model.
+     - Scaling in ``model/coefficients.py`` (i1 at 0.3 VDD and i2 at 0.2 VDD
+       per unit). The full-scale model runs and the overload recovery are
+       not built yet (``signoff/pending``).
+   * - 6
+     - If clk stops with en high, the comparator is never strobed and the
+       latch holds the whole supply across the load (105 mA, 0.35 W at
+       ff_cold). With en tied high at power-up the loop runs unbiased for
+       up to 30 us.
+     - medium
+     - A missing-clock detector in clkgen and a bias-ready flag force the
+       en-low state.
+     - Bench clkgen prints ``stop_detect_ns`` (386 to 668 ns over the
+       corners). ``make clock-stop`` runs the whole driver with the clock
+       stopped low and high at ff_cold and ss_hot: the bridge is off 382 to
+       519 ns after the last edge and the load DC is 4.2 to 5.4 mV after
+       10 us (``doc/design_notes.md``, section 3). The power-up with en tied
+       high is not run yet and is listed in ``signoff/pending``.
+   * - 7
+     - Each whole-driver run also simulated the bias settling with en low,
+       60 to 80 us instead of 50, so the planned runs alone took 22 to 29
+       minutes of CI.
+     - medium
+     - Whole-driver runs start from the operating point with the bias
+       settled and release en after 1 us. CI records each bench's CPU time.
+     - CPU times in ``doc/design_notes.md``, section 2.
+   * - R2-1
+     - One RC sample per period does not measure volt-seconds. At ss_hot,
+       -6 dBFS, 1 kHz and 5 ns dead time the dead-time error is a 1.5%
+       square wave in phase with the load current. A single sample weights
+       an edge error by (T/tau) exp(-t/tau) / (1 - exp(-T/tau)), t being
+       the time from the edge to the sample, against 1 for the full-period
+       levels. With tau = 1.3 T and t = 68 ns that weight is 1.09, so 2 to
+       9% of the error reaches the load unshaped (-68 to -56 dBc).
+     - high
+     - Not fixed in this cut. The feedback must average the bridge output
+       over exactly one clock period before Cfb takes it (for example on
+       interleaved, reset capacitors), and SNDR must be taken at the load
+       in the model, with current-dependent dead time, before sc1 is
+       drawn.
+     - ``make volt-seconds`` (``model/volt_seconds.py``, behavioural loop)
+       confirms the case. With 5 ns of dead time the load gets 47.4 dB at
+       tau = T and 50.4 dB at 1.3 T, while the loop's own samples give 89.5
+       and 75.9 dB. The best single sampling instant recovers only 69 to
+       75 dB, and exact per-period averaging removes the dead-time loss.
+       Still open, listed in ``signoff/pending`` as ``volt_second_feedback``.
+       The loop model, which must take SNDR at the load, is not built yet.

@@ -1,0 +1,44 @@
+# Bias, clock generator and comparator
+
+## 1. Bias
+
+`bias` is a constant-gm reference (K = 4) with a 17.3 kohm res_high_po resistor and a start-up device driven by a weak pull-up, which carries no current once the core runs. Three 4/4 um nfet sinks deliver 10 uA each at ib1, ib2 and ib3, 2% low at 0.6 V of compliance at ss, 3.0 V and -20 C. vcm and vcmi come from six 26.4 kohm units (20 uA) with 20 pF of MIM on each node, so their time constants are 0.79 us and 0.70 us. The ready flag rdy trips near 30% of the final current and then waits about 3 us on a 3.5 pF capacitor charged by a mirror of the reference.
+
+## 2. Clock generator
+
+`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 140 kohm and 0.22 pF RC that draws no static current. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously. The local supply carries 20 pF of decoupling.
+
+## 3. Comparator
+
+`ffcomp` sums x, i1, i2 and p on MIM capacitors of 367, 889, 2361 and 50 fF per side, with p crossed for its sign, through transmission gates with a settling time constant of 3 ns or less. A StrongARM comparator with an 8/1 um input pair is followed by inverters and a NOR latch. The reset of the summing capacitors in p1 is held off while strb is high and no decision has been made, so the decision is latched before the capacitors move (figure `reset_margin_ns`).
+
+## 4. Results
+
+The figures below are from `signoff sim signoff/calmloop.toml BENCH --corner CORNER` on the schematic. The clkgen bench covers 50%, 45% and 55% clock duty and the clock stopped high and low in one run, and prints the worst of all.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| startup settle_us (row, at most 20) | 0 | 0 | 0 | 0 |
+| startup settle_ramp_us | 7.55 | 7.85 | 7.78 | 7.65 |
+| startup ib1_ua | 10.10 | 10.02 | 6.33 | 10.74 |
+| startup idd_ua (with loads) | 71.9 | 66.8 | 49.4 | 81.6 |
+| clkgen nonoverlap_ns | 5.54 | 7.34 | 6.69 | 4.19 |
+| clkgen delay_ns | 4.32 | 5.99 | 5.30 | 3.15 |
+| clkgen strb_lnch_ns | 19.94 | 26.95 | 24.74 | 14.59 |
+| clkgen stop_detect_ns | 454 | 520 | 668 | 386 |
+| clkgen idd_ua | 490 | 445 | 434 | 536 |
+| ffcomp decide_ns (1 mV) | 1.51 | 2.09 | 1.74 | 1.15 |
+| ffcomp errors | 0 | 0 | 0 | 0 |
+| ffcomp reset_margin_ns | 7.68 | 7.22 | 7.51 | 7.97 |
+| ffcomp vcm_ripple_mv | 6.97 | 7.01 | 5.41 | 7.85 |
+
+settle_us reads 0 because the reference current is within 5% of its final value before the 10 us ramp ends. The bench clips that case to 0 and prints the time from the start of the ramp as settle_ramp_us. The comparator offset was estimated in plain ngspice runs with the kit's tt mismatch models, seeds 1 to 20, a 1.5 mV staircase on x and source phases: mean 0.4 mV, sigma 3.2 mV, worst 5.25 mV, against the 20 mV target. That run is not part of any bench of the configuration.
+
+## 5. Open items
+
+The reference current is 10.1 uA at tt, 10.0 uA at ss_hot, 10.7 uA at ff_cold and 6.3 uA at ss_cold, as a constant-gm reference gives with the poly corner and mobility. Every block biased from ib1 to ib3 sees that spread.
+
+The clock generator draws about 490 uA at tt, 1.6 mW against 0.4 mW in the power budget. The 24 pF of phase-line load assumed in its bench (3 pF on each of eight lines) takes about 405 uA of that, so the budget holds only if the real switch gates are well below 3 pF a line.
+
+The missing-clock detector still runs from the bias current, so its time spreads from 387 ns at ff_cold to 668 ns at ss_cold, inside the four-period limit of 781 ns.
+strb is 15.2 ns wide at ff_cold, short of the 20 ns first planned, while the comparator decides in 1.2 ns there. The launch delay spreads from 14.6 ns at ff_cold to 27.0 ns at ss_hot. The ffcomp bench drives the phases from sources set to the clkgen timing at tt, because a version driven by clkgen itself ran for more than 11 minutes.

@@ -1,0 +1,80 @@
+# calmloop design notes
+
+## 1. Design failures
+
+Each failure met while designing is kept here with its cause and fix, by block.
+
+### 1.1 Loop
+
+**Starting coefficients lose margin at tau = 1.3 T.** With the coefficients of the plan (c2 = 0.25, kd 2.2, k1 4.8, k2 8.5, kp 0.9, and c1 = 0.267 from 18 and 225 units) the behavioural loop of `model/coefficients.py` gives 88.0, 89.5 and 75.9 dB at -6 dBFS for tau of 0.76, 1.0 and 1.3 T on one 2^16-point record. At 1.3 T the integrator states grow about seven times (i2 peak 1.12 against 0.15). A coarse search over k1, k2 and kp on 2^15 points moved the worst case over the three taus between 82.9 and 87.6 dB with the tone placement, so one record does not decide it. The first cut keeps the plan's coefficients. The coefficient search at the real sampling instants over many tones belongs to the loop model, which is listed in `signoff/pending`.
+
+**Gain at the load was 3.9% high.** With Cs/Cfb = 50/17 units (2.94), the drive bench at tt gave 3.116 V/V at the load against the 3.00 aimed at. The prefilter droop 1/(1 + R Cfb fs) and the filter resistance do not cancel the ratio as the plan reckoned, and the 2.85 to 3.15 row left only 1% of room for the rise of R at ss_hot. Cs and Cfb are now 51 and 18 units (2.833), which moves the gain by 2.833/2.941 to about 3.00 at tt. The noise and offset benches carry the same unit counts.
+
+**One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
+
+### 1.2 Integrators
+
+1. The in-band noise was 5.5 uVrms at tt, 76% of it the flicker of the NMOS sinks, because a folded cascode passes the sink current noise straight to the output. Degenerating every current source with poly units and enlarging the sinks brought the in-band part to 2.4 uVrms. At ss_hot the pair now gives 56% of the in-band noise and the sinks 33%.
+2. Longer sinks (8 um) for flicker cut the p1 phase margin of ota1 to 55 degrees through the drain capacitance at the folding node. The sinks went back to 4 um, where the degeneration still holds their flicker down, and Cr grew to 0.5 pF, which loads only p1. The margin came back to 64 to 66 degrees over the corners.
+3. The first loop-gain runs used 1 Tohm DC paths. The summing nodes sat at 0.3 V and the outputs at the rail, because the off switches leak about 1e-11 S under the simulator's gmin. The paths are now 1 Gohm.
+4. The CMFB DC path was first shifted by cmref - vcm instead of vcm - cmref, which left the output common mode at 2.2 V. The sign of the source was corrected.
+5. With voltage injection alone, the p1 UGF of ota1 read 182 MHz instead of 91 MHz and the phase margin 130 degrees instead of 66. Both injections are now used.
+6. ngspice numbered the AC plots from ac2, so a fixed plot name failed, and `meas` does not see vectors made with `let`. The benches keep the plot name from `$curplot` and find the 0 dB crossing with their own loop.
+7. `.noise` totals are rms unless `sqrnoise` is set, and the first kT/C figure read 923 uVrms. The noise bench sets `sqrnoise`.
+8. A single pfet wider than 1010 um has no model bin in the kit and stops the run ("could not find a valid modelname"). The pair of ota1 is 1000 um.
+9. In `offset`, `meas ... find v(a,b)` fails, so each side is measured on its own.
+10. The first reset shorted the two outputs together and left the output common mode to the CMFB. Released after two periods from a cold start at ss_cold, Ci kept the wrong common-mode charge, the summing nodes came out near 1.6 V instead of 1.0 V and the tail went into triode, with the output common mode 200 mV low. Reset now holds the outputs at vcm and `cmc` at `cmref` as well, and the summing nodes settle within 10 mV of vcmi.
+
+### 1.3 Bridge and prefilter
+
+1. The 5 V devices are binned up to 1010 um of width. Without `ngbehavior=hsa` the kit's models find no bin for a 2400 um device even with fingers. Sign-off sets it, and plain ngspice runs need the same line in `.spiceinit`.
+2. The first driver sensed the opposite gate directly and gave only 1.6 to 2.4 ns of dead time at tt. The dead time was moved into weak long-channel turn-on stacks in the sensing stage, which needs no extra delay chain.
+3. The 1 nH supply leads rang against the few tens of femtofarads of the logic, and each `lnch` edge cost hundreds of time points. A decoupling capacitor with a series resistor near sqrt(L/C) on each supply removed the ringing.
+4. The first cut took 97 s for 53 periods, with a maximum step of 0.2 ns, three flip-flops and separate sense delay chains. A 5 ns maximum step, one flip-flop with the enable taken from `run`, and the delay folded into the sensing stage brought it to 16 s.
+5. In the bench, `min` and `max` with three arguments are not available in the control language, and a failed `meas` keeps the old value. Comparisons replace them, every measured value starts from a sentinel that is checked, and no figure is printed when any check fails.
+6. The supply energy at idle depended on the energy exchanged with the external filter, which is far from steady state in a short run. The loss is taken instead as the supply energy less the energy delivered at the outputs.
+7. A first shoot-through check compared unsigned channel currents and flagged the reverse channel conduction during commutation as overlap. Signed by the terminal voltages, the overlap is below 0.16 mA.
+
+### 1.4 Bias, clock generator and comparator
+
+1. The first ready flag rose while the supply ramp was still at 1.6 V, when the reference was at 58% of its final current. The current comparator trips near 30% of the final current and the core is headroom-limited below about 2.3 V. A 3.5 pF delay cap, charged by a quarter-size copy of the reference current, now holds rdy low for about 3 us after the trip.
+2. The first comparator trip point sat 7 mV off zero in a nominal run and moved with the previous decision. The NAND latch loaded op and on with a gate capacitance that depends on the latch state, so each decision biased the next. Matched inverters now isolate op and on from a NOR latch, and the ready-for-reset gate moved behind them. The nominal trip point is now within 0.25 mV of zero with no measurable hysteresis.
+3. The clock generator bench ran for about 10 minutes at tt. The phase drivers pulled 10 mA edges through the 1 nH supply model with nothing but device capacitance on the local rail, and the ringing forced tiny time steps. A 20 pF local MIM decoupling cap in `clkgen` keeps the rail quiet and cut the run to about 3 minutes.
+4. With a 0.25 pF timing cap the missing-clock detector fired 258 ns after the last edge at tt, short of the intended centre. The cap was raised to 0.46 pF, which gives 455 ns at tt and 387 ns at ff_cold.
+5. The summing network floats between p2 and the reset, so the comparator's evaluation and reset kicks move its common mode by about 300 mV, and that charge lands on vcm at the next reset. With a strobe held to the end of p1 the two kicks were 90 ns apart and vcm carried a 12 mV step for most of the period. The strobe now ends when lnch rises, about 20 ns after it starts, while the caps are still in reset, so the two opposite steps on vcm are about 10 ns apart.
+6. Checks in the control section first compared values with `>` inside `let`, which ngspice reads as output redirection, so every decision counted as an error. The benches use `gt` and `lt` throughout.
+7. A strobe search window ran into the clock stopped high, where strb stays high until the detector stops the loop, and the failed measure voided the run. That edge is now excluded from the strobe-width search, and the stop itself is checked by the idle-line measure.
+8. The launch delay was first set by the 10 uA bias current charging a cap. The constant-gm current falls to 6.3 uA at ss_cold (high poly resistance and cold mobility), which stretched strb to lnch to 32 ns against 18 ns at ff_cold. A 140 kohm poly resistor into 0.22 pF now sets it, switched so that it draws no static current, and the spread is 20 to 23 ns from tt to ss_cold.
+
+## 2. CPU times
+
+Every ngspice run uses one thread. The CPU times below are user time of `signoff sim` on this machine (8 cores), measured while other simulations shared it.
+
+The table below gives the times of the whole-driver runs.
+
+| Run | CPU time | Note |
+|---|---|---|
+| idle at tt, one run of 1 us plus 256 periods | 9 min 22 s | load 2 to 4 on the machine |
+| drive at tt, two such runs | 18 min 48 s | load 2 to 4 on the machine |
+| 56 periods from a plain ngspice copy of the deck | 126 s | 2.25 s a period |
+
+One whole-driver run takes about 9 minutes against the 4 minutes of the budget, 2.3 times over. The circuit has about 270 transistors, and each Newton iteration costs about 1.8 ms. A period has about 285 time points at about 5.5 iterations each, and they gather at the clock edges (0 to 30 ns and 95 to 120 ns into the period), where the phase drivers, the comparator and the bridge switch. The harness already sets reltol 1e-3 (the block benches run at 1e-4, which made a run 2.6 times slower), KLU (15% faster) and trtol 10 with chgtol 1e-13 (30% faster). trtol 20 gave a wrong supply current and is not used. Fewer transistors in the launch flip-flop and the clock generator, and a comparator that regenerates in fewer steps, are the remaining ways to the budget.
+
+The block benches take seconds each (ota1_ac 3 to 4 s, ota2_ac 3 s, noise 2 s, deadtime 18 to 20 s, startup 2 s a corner), except offset (about 18 s a sample, 30 samples a corner), clkgen (3 to 3.5 minutes) and ffcomp (1.2 to 1.7 minutes), which are not run by `signoff run` because no row uses them.
+
+CI_TIMES
+
+## 3. Longer runs
+
+The longer runs are make targets outside CI. Their results are recorded here, with the run that made them, all on the schematic.
+
+**Clock stop** (`make clock-stop`, bench clockstop at ff_cold and ss_hot). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. Both hold, as the table below shows.
+
+| Corner | off after stop, low and high (ns) | load DC after 10 us, low and high (mV) |
+|---|---|---|
+| ff_cold | 381.7, 384.8 | 4.43, 4.19 |
+| ss_hot | 515.6, 519.1 | 5.35, 5.00 |
+
+A first version of the bench averaged the load from 4 to 9 us after the stop and read 28 to 29 mV. That is the filter discharging through the 32 ohm load (tau about 1.8 us), not an offset, so the window was moved to the end of the 10 us stop.
+
+**Not run yet.** The en-release sweep (`make en-release`, en after 1, 2 and 5 us, idle power within 0.2 mW), the power-up with en tied high, the full-scale and overload runs of the model and the crossings of the block benches (`make crossings`) have not been run. They are listed in `signoff/pending`.
