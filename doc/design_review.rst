@@ -39,8 +39,10 @@ The last column names the run that covers it and its state in this cut.
        the change of energy stored in the external filter, and every
        whole-driver bench prints the filter common-mode excursion.
      - Benches idle and drive (``p_supply_w`` in ``benches/driver_meas.inc``,
-       figure ``cm_excursion_mv``). The en-release sweep (1, 2 and 5 us,
-       within 0.2 mW) is not built yet and is listed in ``signoff/pending``.
+       figure ``cm_excursion_mv``): the common-mode excursion is 5.6 mV in
+       idle and 2.2 to 7.9 mV in drive over the corners. The en-release
+       sweep (``make en-release``: 1, 2 and 5 us, within 0.2 mW) is not run
+       yet and is listed in ``signoff/pending``.
    * - 2
      - The quantization-limited SNDR came from one short record. Over ten
        tone placements it is 85.4 to 86.6 dB, 84.5 dB with the 1.3 T
@@ -54,7 +56,8 @@ The last column names the run that covers it and its state in this cut.
        tones.
      - Resonator capacitor Cg in sc1 (from ``model/coefficients.py``);
        launch edge lnch in clkgen; strobe-to-bridge delay printed by the
-       drive bench as ``strb_bridge_ns``. The model bench and the sweep of
+       drive bench as ``strb_bridge_ns`` (21.8 ns at ff_cold to 36.6 ns at
+       ss_hot). The model bench and the sweep of
        tau, duty and tones are not built yet (``signoff/pending``).
    * - 3
      - The OTA's thermal noise is sampled on Cs and Cfb, so its in-band
@@ -65,7 +68,8 @@ The last column names the run that covers it and its state in this cut.
      - Cs = 10 pF (kT/C 4.6 uV) and ota1 scaled to match. The noise estimate
        adds the in-band ``.noise``, the folded wideband part and kT/C.
      - Bench noise prints ``inband_uvrms``, ``folded_uvrms`` and
-       ``ktc_uvrms`` apart, with the total ``input_uvrms``.
+       ``ktc_uvrms`` apart, with the total ``input_uvrms`` (2.61, 3.19, 4.25
+       and 5.92 uVrms at ss_hot).
    * - 4
      - The gain at the load is 3 x 32/33 = 2.91 before the prefilter and
        source load it, and 2.865 at ff_cold, just above the 2.85 floor. A
@@ -76,7 +80,10 @@ The last column names the run that covers it and its state in this cut.
        the gain, sets the input for 50 mW and holds the load power to
        50 +- 0.5 mW.
      - Bench drive: ``gain_vv`` (rows closed_loop_gain_typical and
-       closed_loop_gain), ``p_load_mw`` (row drive_load_power).
+       closed_loop_gain, 2.941 to 3.107 V/V over the corners with Cs/Cfb of
+       51/18 units), ``p_load_mw`` (row drive_load_power). The row misses at
+       ff_cold (49.17 mW after a trim run) and is listed in
+       ``signoff/pending``.
    * - 5
      - Full scale at 3.0 V needs a modulation index of about 0.9. The second
        integrator then peaks at 2.5 times its nominal swing, beyond the
@@ -108,7 +115,9 @@ The last column names the run that covers it and its state in this cut.
      - medium
      - Whole-driver runs start from the operating point with the bias
        settled and release en after 1 us. CI records each bench's CPU time.
-     - CPU times in ``doc/design_notes.md``, section 2.
+     - CPU times in ``doc/design_notes.md``, section 2. One whole-driver
+       run takes about 9 minutes of CPU, 2.3 times the budget; the reason
+       is recorded there.
    * - R2-1
      - One RC sample per period does not measure volt-seconds. At ss_hot,
        -6 dBFS, 1 kHz and 5 ns dead time the dead-time error is a 1.5%

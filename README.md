@@ -16,9 +16,29 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-The figures below were printed by the benches named, on the schematic (no block is drawn yet), unless the line says otherwise. The specification's limit stands beside each one.
+The table below gives each row of the specification and of this configuration, from the last whole `signoff run` (make test) on the schematic at tt, ss_hot, ss_cold and ff_cold. "Range" is the least and greatest figure over the corners that the row names.
 
-RESULTS_TABLE
+| Row | Bench | Limit | Range | State |
+|---|---|---|---|---|
+| input-referred noise, 20 Hz to 20 kHz, ss_hot (estimate from `.noise` and kT/C) | noise | at most 12 uVrms | 5.92 uVrms | met |
+| SNDR at -6 dBFS, 1 kHz, model at ss_hot | model | at least 85 dB | not built | pending |
+| efficiency at 50 mW into 32 ohm | drive | at least 70% | 83.6 to 86.3% | met |
+| ota1 DC gain in its network | ota1_ac | at least 66 dB | 83.3 to 89.7 dB | met |
+| ota1 loop phase margin, worse phase | ota1_ac | at least 60 deg | 63.5 to 65.8 deg | met |
+| ota1 CMFB phase margin | ota1_ac | at least 45 deg | 90.6 to 92.9 deg | met |
+| ota2 loop phase margin, worse phase | ota2_ac | at least 60 deg | 71.1 to 73.9 deg | met |
+| ota2 CMFB phase margin | ota2_ac | at least 45 deg | 83.6 to 84.4 deg | met |
+| gate dead time | deadtime | 2 to 12 ns | 3.38 to 7.21 ns | met |
+| idle supply power, tt | idle | at most 8 mW | 3.93 mW | met |
+| closed-loop gain at the load, tt | drive | 2.85 to 3.15 V/V | 3.009 V/V | met |
+| closed-loop gain at the load, every corner | drive | 2.85 to 3.15 V/V | 2.941 to 3.107 V/V | met |
+| bias start-up after a 10 us ramp | startup | at most 20 us | 0 us (within 5% before the ramp ends, at 7.6 to 7.9 us from its start) | met |
+| output offset, 3 sigma of 30 fixed-seed samples, tt | offset | -20 to 20 mV | -7.05 to 6.98 mV | met |
+| DC agreement of model and transistors | agree | at most 2% of FS | not built | pending |
+| load power of the last drive run | drive | 49.5 to 50.5 mW | 49.17 to 50.41 mW (49.17 at ff_cold) | missed, pending |
+| stretch: SNDR 90 dB, 217 Hz ripple rejection 70 dB, model | model | printed only | not built | - |
+
+Other figures from the same runs: filter common-mode excursion 2.2 to 7.9 mV in drive and 5.6 mV in idle, strobe-to-bridge delay 21.8 to 36.6 ns, load offset at zero input 0.89 mV (tt). The clock-stop runs (`make clock-stop`, ff_cold and ss_hot) turn the bridge off 382 to 519 ns after the last clock edge and leave 4.2 to 5.4 mV of load DC after 10 us. The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T, and `make volt-seconds` shows that one prefilter sample per period leaves most of a 5 ns dead-time error at the load (47 to 50 dB there). Both are listed in `signoff/pending`. No block is drawn or extracted yet.
 
 ## Ports
 

@@ -10,6 +10,10 @@ Each failure met while designing is kept here with its cause and fix, by block.
 
 **Gain at the load was 3.9% high.** With Cs/Cfb = 50/17 units (2.94), the drive bench at tt gave 3.116 V/V at the load against the 3.00 aimed at. The prefilter droop 1/(1 + R Cfb fs) and the filter resistance do not cancel the ratio as the plan reckoned, and the 2.85 to 3.15 row left only 1% of room for the rise of R at ss_hot. Cs and Cfb are now 51 and 18 units (2.833), which moves the gain by 2.833/2.941 to about 3.00 at tt. The noise and offset benches carry the same unit counts.
 
+**The load power of the second drive run missed 50 +- 0.5 mW.** With plain 128-period averages the gain read from the first run and the power of the second run differed by 1 to 2%, and the second run gave 49.4 mW at tt and 50.9 mW at ss_hot. The window ends fall on the ripple current of the 90 uH inductors (L di/dt averaged over 25 us is about 1% of 1.26 V) and on the loop's state, and a plain 128-period average of the behavioural bit stream is off by 2.1% (one sigma). The gain and the steady load power now come from Hann-weighted averages over the same window (0.02% on the behavioural loop), while efficiency keeps load and supply energy over the plain window so that they balance exactly.
+
+**The gain depends on the level.** Even with the weighting, the gain moved by 0.3 to 0.55% between the first and second runs (0.42 V and about 0.43 V), so one extrapolation cannot land within 1% of 50 mW. A third run now trims the input from a power law through the last two runs whenever the second misses. At tt, ss_hot and ss_cold the second run lands (49.67, 50.41 and 50.00 mW). At ff_cold the gain read 2.941, 2.957 and 2.928 V/V at 0.4200, 0.4300 and 0.4284 V, so it jumps by 1% for a 0.4% step of input, and the trim run gave 49.17 mW. The behavioural loop with 5 ns of dead time moves its gain by only 0.14% over the same range, so dead time alone does not explain it, and the cause is not found. The row stands in `signoff/pending`.
+
 **One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
 
 ### 1.2 Integrators
@@ -62,7 +66,7 @@ One whole-driver run takes about 9 minutes against the 4 minutes of the budget, 
 
 The block benches take seconds each (ota1_ac 3 to 4 s, ota2_ac 3 s, noise 2 s, deadtime 18 to 20 s, startup 2 s a corner), except offset (about 18 s a sample, 30 samples a corner), clkgen (3 to 3.5 minutes) and ffcomp (1.2 to 1.7 minutes), which are not run by `signoff run` because no row uses them.
 
-CI_TIMES
+The whole CI (`.ci/run` in a fresh clone with an empty HOME, on this machine with 8 cores) took 21 min 8 s of wall time and 71 min 55 s of CPU. The spec check of `signoff run` took 1263 s of that, and the drive bench sets it: its four corners run in parallel, and ff_cold needs a third whole-driver run. This is within the 30 minutes aimed at on 8 cores. On a machine with 2 cores the same work is about 36 minutes of wall time or more, since the 72 minutes of CPU then share two cores.
 
 ## 3. Longer runs
 
