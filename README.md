@@ -62,7 +62,7 @@ The whole driver at the typical corner, printing its figures (gain, load power, 
 
     make driver
 
-The tests (the sign-off run over every corner, then the tests of the project's Python code):
+The tests (the sign-off run over every corner, then the tests of the project's Python code and measurement lines):
 
     make test
 
@@ -84,5 +84,5 @@ The project needs these tools, which it does not install itself:
 | `benches/` | ngspice decks; `driver.inc` and `driver_meas.inc` are the whole-driver harness |
 | `model/` | behavioural loop, coefficients and capacitor ratios, dead-time check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the Python code |
+| `tests/` | tests of the Python code and of the whole-driver window figures; `tests/cases/` holds their input decks |
 | `doc/` | design review record and design notes |
