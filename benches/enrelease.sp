@@ -2,35 +2,35 @@
 * enrelease.sp -- idle power with en released after 1, 2 and 5 us
 * ----------------------------------------------------------------------------
 * Each run averages the last 128 of 256 periods after its own en edge; the
-* three powers must agree within 0.2 mW.
+* three powers must agree within 0.2 mW. alterparam and reset leave the stop
+* time of .tran as it was first read, so it is fixed here at the latest end.
 
 .param xdc = 0
 .include driver.inc
-.tran 0.5n {tstop} 0 2n
+.tran 0.5n 55.1u 0 2n
 
 .control
 set num_threads=1
-let p_min = 1
-let p_max = 0
-foreach release 1 2 5
-  alterparam ten = $release.0e-6
+set p_list = ""
+foreach k 1 2 5
+
+  * the window lives in the const plot, which every run can see
+  setplot const
+  let ten_s  = $k * 1e-6
+  let t_from = ten_s + 25e-6
+  let t_to   = ten_s + 50e-6
+  alterparam ten = $&ten_s
   reset
-  let t_from = $release.0e-6 + 25e-6
-  let t_to   = $release.0e-6 + 50e-6
   run
   .include driver_meas.inc
   let p_mw  = p_supply_w * 1e3
   let cm_mv = cm_exc_v * 1e3
-  echo "power_mw_en$release = $&p_mw"
-  echo "cm_excursion_mv_en$release = $&cm_mv"
-  if p_mw lt p_min
-    let p_min = p_mw
-  end
-  if p_mw gt p_max
-    let p_max = p_mw
-  end
+  echo "power_mw_en$k = $&p_mw"
+  echo "cm_excursion_mv_en$k = $&cm_mv"
+  set p_list = "$p_list $&p_mw"
 end
-let spread_mw = p_max - p_min
-echo "power_spread_mw = $&spread_mw"
+compose p_all values $p_list
+let power_spread_mw = vecmax(p_all) - vecmin(p_all)
+echo "power_spread_mw = $&power_spread_mw"
 .endc
 .end
