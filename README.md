@@ -38,7 +38,7 @@ The table below gives each row of the specification and of this configuration, f
 | load power of the last drive run | drive | 49.5 to 50.5 mW | 49.17 to 50.41 mW (49.17 at ff_cold) | missed, pending |
 | stretch: SNDR 90 dB, 217 Hz ripple rejection 70 dB, model | model | printed only | not built | - |
 
-Other figures from the same runs: filter common-mode excursion 2.2 to 7.9 mV in drive and 5.6 mV in idle, strobe-to-bridge delay 21.8 to 36.6 ns, load offset at zero input 0.89 mV (tt). The clock-stop runs (`make clock-stop`, ff_cold and ss_hot) turn the bridge off 382 to 519 ns after the last clock edge and leave 4.2 to 5.4 mV of load DC after 10 us. The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T, and `make volt-seconds` shows that one prefilter sample per period leaves most of a 5 ns dead-time error at the load (47 to 50 dB there). Both are listed in `signoff/pending`. No block is drawn or extracted yet.
+Other figures from the same runs: filter common-mode excursion 2.2 to 7.9 mV in drive and 5.6 mV in idle, strobe-to-bridge delay 21.8 to 36.6 ns, load offset at zero input 0.89 mV (tt). The clock-stop runs (`make clock-stop`, ff_cold and ss_hot) turn the bridge off 382 to 519 ns after the last clock edge and leave 4.2 to 5.4 mV of load DC after 10 us. With en released after 1, 2 and 5 us (`make en-release`, tt) the idle power is 3.929, 3.936 and 3.726 mW, a spread of 0.209 mW that misses the 0.2 mW check and is listed in `signoff/pending`. The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T, and `make volt-seconds` shows that one prefilter sample per period leaves most of a 5 ns dead-time error at the load (47 to 50 dB there). Both are listed in `signoff/pending`. No block is drawn or extracted yet.
 
 ## Ports
 

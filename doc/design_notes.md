@@ -81,4 +81,6 @@ The longer runs are make targets outside CI. Their results are recorded here, wi
 
 A first version of the bench averaged the load from 4 to 9 us after the stop and read 28 to 29 mV. That is the filter discharging through the 32 ohm load (tau about 1.8 us), not an offset, so the window was moved to the end of the 10 us stop.
 
-**Not run yet.** The en-release sweep (`make en-release`, en after 1, 2 and 5 us, idle power within 0.2 mW), the power-up with en tied high, the full-scale and overload runs of the model and the crossings of the block benches (`make crossings`) have not been run. They are listed in `signoff/pending`.
+**En release** (`make en-release`, bench enrelease at tt). Idle power with en released after 1, 2 and 5 us, each averaged over the last 128 of its own 256 periods, must agree within 0.2 mW, and the filter common mode must stay within 50 mV of VDD/2. The powers are 3.929, 3.936 and 3.726 mW, a spread of 0.209 mW, so the check misses by 0.009 mW; the common-mode excursion is 5.6, 4.2 and 6.1 mV. The cause of the lower power at 5 us has not been analysed. Two first versions of the bench failed: ngspice did not expand the en time built by string substitution, and `.tran` keeps the stop time that it first read, so the runs with en at 2 and 5 us ended before their windows. The window now lives in the const plot and the stop time is fixed at 55.1 us.
+
+**Not run yet.** The power-up with en tied high, the full-scale and overload runs of the model and the crossings of the block benches (`make crossings`) have not been run. They are listed in `signoff/pending`.
