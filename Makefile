@@ -6,9 +6,10 @@ CONFIG  := signoff/calmloop.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all driver test pytest signoff sim coefficients pending \
+.PHONY: all driver test pytest signoff sim coefficients pending layout \
         ota1 ota2 noise offset deadtime startup clkgen ffcomp idle drive \
-        clock-stop en-release crossings volt-seconds benches
+        clock-stop en-release power-up edge-to-sample cfb-settle crossings \
+        volt-seconds benches
 
 all: driver
 
@@ -19,8 +20,12 @@ driver:
 # test command of the README
 test: signoff pytest
 
-signoff: pending
-	signoff run $(CONFIG)
+# every configuration in signoff/, each run whole even when another fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: pending layout
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending (rows, cells and faults not met or not built yet):"
@@ -53,13 +58,44 @@ clock-stop:
 en-release:
 	signoff sim $(CONFIG) enrelease --corner tt
 
+power-up:
+	signoff sim $(CONFIG) powerup --corner ss_cold,ff_cold
+
+edge-to-sample:
+	signoff sim $(CONFIG) drive --corner ss_hot,ff_cold --at duty=0.45,0.55
+
+cfb-settle:
+	signoff sim $(CONFIG) cfbsettle --corner tt,ss_cold --at duty=0.5,0.55
+
+# each block's shortest bench at the crossings of the ranges
+CROSSINGS := crossings/crossings.toml
+SHORT     := startup clkgen ffcomp deadtime ota1_ac ota2_ac noise cfbsettle
+
 crossings:
-	for corner in ss_cold ff_cold; do \
-	  for bench in startup clkgen ffcomp deadtime ota1_ac ota2_ac; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner; done; done
+	signoff sim $(CONFIG) $(SHORT) --corner ss_cold
+	signoff sim $(CROSSINGS) $(SHORT) --corner ff_hot_low,ss_low_rc,ff_high_rc
 
 volt-seconds:
 	cd model && $(PYTHON) volt_seconds.py
+
+# layouts of the drawn blocks, one Magic script each
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+FOLDED  := $(patsubst layout/%.tcl,build/extracted/%.folded.spice,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS) $(FOLDED)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	test -s $@
+
+# Magic's extraction with the fingers of each transistor folded into one
+# device, the netlist that the whole-driver benches simulate
+build/extracted/%.folded.spice: build/layout/%.gds layout/fold_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/fold_fingers.py build/extracted/$*.spice $@
 
 # generated testbenches
 benches:

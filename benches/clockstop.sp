@@ -7,7 +7,7 @@
 
 .param xdc = 0.42
 .include driver.inc
-.tran 0.5n 18.8u 0 2n
+.tran 0.5n 18.8u 0 {tmax}
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* deadtime.sp -- bridge dead time, launch delay and on-resistance
+* deadtime.sp -- bridge dead time, node timing, delay and on-resistance
 * ----------------------------------------------------------------------------
 
 .option num_threads=1
@@ -90,6 +90,10 @@ cfn80  fn     0      80n
 cload  fp     fn     15n
 rload  fp     fn     32
 
+* Stiff load current for the sweep, out of outp and into outn. It is zero in
+* the main run, and the sweep opens the filter so that no ripple adds to it.
+iswp   outp   outn   dc 0
+
 .ic v(fp)={vdd/2} v(fn)={vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -101,6 +105,146 @@ set num_threads=1
 save v(q) v(lnch) v(vdd) v(vddp) v(outp) v(outn) v(pp) v(pn)
 + v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb)
 + i(vsd) i(vsp) i(vmp) i(vmn) i(vfp) i(vfn)
+
+* ----------------------------------------------------------------------------
+* Load-current sweep
+* ----------------------------------------------------------------------------
+
+* One short run for each current, with the edges of decisions 1 (outp rises,
+* outn falls) and 3 (outp falls, outn rises). Labels p are currents out of outp
+* and into outn, labels m the reverse. Results are kept in the const plot,
+* which every later run can see, and are printed with the main figures.
+setplot const
+compose sweep_amp values 2e-3 5e-3 10e-3 20e-3 40e-3 (-2e-3) (-5e-3) (-10e-3) (-20e-3) (-40e-3)
+let sweep_node = vector(40)
+let sweep_dmin = 1e3
+let sweep_dmax = -1
+let sweep_ovl = -1
+let sweep_bad = 0
+let sweep_k = 0
+alter rlp = 1e9
+alter rln = 1e9
+
+* At 40 mA a soft edge drives the node into the body diodes and kicks the
+* gates past the rails, where reltol=1e-4 stalls the step control at ss_hot.
+* With 1e-3 the node crossings lie within 50 ps of a run with 20 ps steps.
+option reltol=1e-3
+foreach label p2 p5 p10 p20 p40 m2 m5 m10 m20 m40
+  setplot const
+  let amp = sweep_amp[sweep_k]
+  alter iswp dc = $&amp
+  tran 5n 760n
+
+  let bad = 0
+  let vpavg = -1
+  let vdavg = -1
+  meas tran vpavg avg v(vddp) from=200n to=750n > /dev/null
+  meas tran vdavg avg v(vdd) from=200n to=750n > /dev/null
+  let vph = vpavg/2
+  let vdh = vdavg/2
+
+  * largest gate drive that both switches of one half-bridge get at once
+  let ova = (v(xdut.gna) le (v(vddp) - v(xdut.gpa)))*v(xdut.gna)
+  + + (v(xdut.gna) gt (v(vddp) - v(xdut.gpa)))*(v(vddp) - v(xdut.gpa))
+  let ovb = (v(xdut.gnb) le (v(vddp) - v(xdut.gpb)))*v(xdut.gnb)
+  + + (v(xdut.gnb) gt (v(vddp) - v(xdut.gpb)))*(v(vddp) - v(xdut.gpb))
+  let ovla = -1
+  let ovlb = -1
+  meas tran ovla max ova from=200n to=760n > /dev/null
+  meas tran ovlb max ovb from=200n to=760n > /dev/null
+
+  * outp rises and outn falls
+  let tl = -1
+  let tpr = -1
+  let tnf = -1
+  let toffa = -1
+  let tona = -1
+  let toffb = -1
+  let tonb = -1
+  meas tran tl    when v(lnch)=$&vdh      rise=1 from=255n to=355n > /dev/null
+  meas tran tpr   when v(outp)=$&vph      rise=1 from=255n to=355n > /dev/null
+  meas tran tnf   when v(outn)=$&vph      fall=1 from=255n to=355n > /dev/null
+  meas tran toffa when v(xdut.gna)=$&vph  fall=1 from=255n to=355n > /dev/null
+  meas tran tona  when v(xdut.gpa)=$&vph  fall=1 from=255n to=355n > /dev/null
+  meas tran toffb when v(xdut.gpb)=$&vph  rise=1 from=255n to=355n > /dev/null
+  meas tran tonb  when v(xdut.gnb)=$&vph  rise=1 from=255n to=355n > /dev/null
+  if tl < 0 | tpr < 0 | tnf < 0 | toffa < 0 | tona < 0 | toffb < 0 | tonb < 0
+    let bad = bad + 1
+  end
+  let npr = (tpr - tl)*1e9
+  let nnf = (tnf - tl)*1e9
+  let dra = (tona - toffa)*1e9
+  let drb = (tonb - toffb)*1e9
+
+  * outp falls and outn rises
+  let tl = -1
+  let tpf = -1
+  let tnr = -1
+  let toffa = -1
+  let tona = -1
+  let toffb = -1
+  let tonb = -1
+  meas tran tl    when v(lnch)=$&vdh      rise=1 from=645n to=745n > /dev/null
+  meas tran tpf   when v(outp)=$&vph      fall=1 from=645n to=745n > /dev/null
+  meas tran tnr   when v(outn)=$&vph      rise=1 from=645n to=745n > /dev/null
+  meas tran toffa when v(xdut.gpa)=$&vph  rise=1 from=645n to=745n > /dev/null
+  meas tran tona  when v(xdut.gna)=$&vph  rise=1 from=645n to=745n > /dev/null
+  meas tran toffb when v(xdut.gnb)=$&vph  fall=1 from=645n to=745n > /dev/null
+  meas tran tonb  when v(xdut.gpb)=$&vph  fall=1 from=645n to=745n > /dev/null
+  if tl < 0 | tpf < 0 | tnr < 0 | toffa < 0 | tona < 0 | toffb < 0 | tonb < 0
+    let bad = bad + 1
+  end
+  let npf = (tpf - tl)*1e9
+  let nnr = (tnr - tl)*1e9
+  let dfa = (tona - toffa)*1e9
+  let dfb = (tonb - toffb)*1e9
+
+  if vpavg < 1 | vdavg < 1 | ovla < -0.5 | ovlb < -0.5
+    let bad = bad + 1
+  end
+  echo "sweep $label mA: node outp $&npr $&npf, outn $&nnr $&nnf ns, dead $&dra $&drb $&dfa $&dfb ns, overlap $&ovla $&ovlb V"
+
+  * the run's figures, carried to the const plot as text
+  set s_bad = "$&bad"
+  set s_npr = "$&npr"
+  set s_npf = "$&npf"
+  set s_nnr = "$&nnr"
+  set s_nnf = "$&nnf"
+  compose dead values $&dra $&drb $&dfa $&dfb
+  let dlo = vecmin(dead)
+  let dhi = vecmax(dead)
+  let ovl = ovla
+  if ovlb > ovla
+    let ovl = ovlb
+  end
+  set s_dlo = "$&dlo"
+  set s_dhi = "$&dhi"
+  set s_ovl = "$&ovl"
+  setplot const
+  let sweep_bad = sweep_bad + $s_bad
+  let sweep_node[sweep_k] = $s_npr
+  let sweep_node[sweep_k + 10] = $s_npf
+  let sweep_node[sweep_k + 20] = $s_nnr
+  let sweep_node[sweep_k + 30] = $s_nnf
+  if $s_dlo < sweep_dmin
+    let sweep_dmin = $s_dlo
+  end
+  if $s_dhi > sweep_dmax
+    let sweep_dmax = $s_dhi
+  end
+  if $s_ovl > sweep_ovl
+    let sweep_ovl = $s_ovl
+  end
+  let sweep_k = sweep_k + 1
+end
+
+* reset restores the deck's own options and element values
+reset
+
+* ----------------------------------------------------------------------------
+* Main run
+* ----------------------------------------------------------------------------
+
 tran 5n 10.35u
 
 compose bits values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 0
@@ -265,6 +409,25 @@ if dmin > dmax | delmin > delmax
   echo "no dead time or delay was recorded"
 end
 
+* largest gate drive that both switches of one half-bridge get at once
+let ova = (v(xdut.gna) le (v(vddp) - v(xdut.gpa)))*v(xdut.gna)
++ + (v(xdut.gna) gt (v(vddp) - v(xdut.gpa)))*(v(vddp) - v(xdut.gpa))
+let ovb = (v(xdut.gnb) le (v(vddp) - v(xdut.gpb)))*v(xdut.gnb)
++ + (v(xdut.gnb) gt (v(vddp) - v(xdut.gpb)))*(v(vddp) - v(xdut.gpb))
+let ovla = -1
+let ovlb = -1
+meas tran ovla max ova from=200n to=10.3u > /dev/null
+meas tran ovlb max ovb from=200n to=10.3u > /dev/null
+if ovla < -0.5 | ovlb < -0.5
+  let bad = bad + 1
+  echo "overlap: a maximum failed"
+end
+
+if sweep_bad > 0
+  let bad = bad + 1
+  echo "load-current sweep: a crossing or an average is missing"
+end
+
 if bad = 0
   let min_ns = dmin*1e9
   let max_ns = dmax*1e9
@@ -298,6 +461,26 @@ if bad = 0
   echo "idle_loss_mw = $&idle_loss_mw"
   echo "idle_prefilter_mw = $&idle_prefilter_mw"
   echo "edges = $&nedge"
+  let overlap_v = sweep_ovl
+  if ovla > overlap_v
+    let overlap_v = ovla
+  end
+  if ovlb > overlap_v
+    let overlap_v = ovlb
+  end
+  let sweep_min_ns = sweep_dmin
+  let sweep_max_ns = sweep_dmax
+  echo "overlap_v = $&overlap_v"
+  echo "sweep_min_ns = $&sweep_min_ns"
+  echo "sweep_max_ns = $&sweep_max_ns"
+  let j = 0
+  foreach kind outp_rise outp_fall outn_rise outn_fall
+    foreach label p2 p5 p10 p20 p40 m2 m5 m10 m20 m40
+      let node_ns = sweep_node[j]
+      echo "node_{$kind}_{$label}ma_ns = $&node_ns"
+      let j = j + 1
+    end
+  end
 else
   echo "deadtime: $&bad checks failed, no figures printed"
 end

@@ -2,15 +2,15 @@
 * drive.sp -- whole driver at a DC input for 50 mW into 32 ohm
 * ----------------------------------------------------------------------------
 * The first run measures the gain at 0.42 V and the second sets the input
-* from it for 50 mW into the load. The gain moves by up to 0.6% between those
-* levels, so a third run trims the input, from a power law through the last
-* two runs, when the second misses 50 +- 0.5 mW (row drive_load_power).
+* from it for 50 mW into the load. A third run trims the input from the gain of
+* the second when the second misses 50 +- 0.5 mW (row drive_load_power). A
+* power law through two runs is not used: with 0.3% between them it gave 6.6 kV.
 * Gain and load power are the Hann-weighted figures of driver_meas.inc, and
 * efficiency takes load and supply energy over the same plain window.
 
 .param xdc = 0.42
 .include driver.inc
-.tran 0.5n {tstop} 0 2n
+.tran 0.5n {tstop} 0 {tmax}
 
 .control
 set num_threads=1
@@ -27,14 +27,13 @@ echo "gain_vv = $&gain_vv"
 echo "x_first_v = $&x_first"
 
 * control variables outlive the plot of each run
-set x_prev = "$&x_first"
-set p_prev = "$&p_load_steady_w"
 set x_now  = "$&x_second"
 set runs   = 1
 
 * 50 mW runs
 repeat 2
-  alterparam xdc = $x_now
+  set x_run = "$x_now"
+  alterparam xdc = $x_run
   reset
   run
   .include driver_meas.inc
@@ -43,10 +42,7 @@ repeat 2
   if abs(p_load_steady_w - 50e-3) lt 0.5e-3
     break
   end
-  let exponent = ln(p_load_steady_w / $p_prev) / ln($x_now / $x_prev)
-  let x_next   = $x_now * (50e-3 / p_load_steady_w)^(1/exponent)
-  set x_prev = "$x_now"
-  set p_prev = "$&p_load_steady_w"
+  let x_next = $x_now * sqrt(50e-3 / p_load_steady_w)
   set x_now  = "$&x_next"
 end
 
@@ -55,8 +51,8 @@ let p_load_window_mw = p_load_w * 1e3
 let p_supply_mw      = p_supply_w * 1e3
 let efficiency_pct   = 100 * p_load_w / p_supply_w
 let cm_excursion_mv  = cm_exc_v * 1e3
-let gain_50mw_vv     = vload_dc_v / $x_now
-echo "x_50mw_v = $x_now"
+let gain_50mw_vv     = vload_dc_v / $x_run
+echo "x_50mw_v = $x_run"
 echo "drive_runs = $runs"
 echo "p_load_mw = $&p_load_mw"
 echo "p_load_window_mw = $&p_load_window_mw"
@@ -75,5 +71,8 @@ foreach tstart 30e-6 40e-6 50e-6
   end
 end
 echo "strb_bridge_ns = $&strb_bridge_ns"
+
+* hard bridge edge to Cfb's sampling instant
+.include edge_meas.inc
 .endc
 .end

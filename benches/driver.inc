@@ -10,9 +10,15 @@
 .include ../circuits/calmloop.spice
 
 * Solver: the block benches run at reltol 1e-4, which makes a whole-driver run
-* 2.6 times slower than 1e-3. KLU and a looser truncation estimate (trtol 10,
-* chgtol 1e-13) take another 45% off; trtol 20 gave a wrong supply current.
-.option reltol=1e-3 klu trtol=10 chgtol=1e-13
+* 2.6 times slower than 1e-3. trtol and chgtol stay at the simulator's
+* defaults (7 and 1e-14). With trtol 10 and chgtol 1e-13 the charge on the
+* launch flip-flop's nodes of a few femtofarads lay inside the truncation
+* tolerance, the lnch edge was crossed in one 1 ns step and the flip-flop took
+* the wrong value in about one period of 27 at ff_cold; trtol 10 with chgtol
+* 1e-14 still missed one of 59 at ss_cold. KLU and device bypass, which skips
+* the model of every transistor whose terminals did not move, save time.
+.option reltol=1e-3 klu trtol=7 chgtol=1e-14 bypass=1
+.param tmax = 2n
 
 .param tper  = 195.3125n
 .param ten   = 1u
@@ -22,12 +28,18 @@
 * clock count (0 runs on) and the level it stops at, for the clock-stop runs
 .param nclk          = 0
 .param clk_stop_high = 0
+.param duty          = 0.5
+
+* supply ramp and en tied high, for the power-up runs only
+.param ramp   = 0
+.param tramp  = 10u
+.param en_tie = 0
 
 * supplies through 50 mohm and 1 nH
-vsup   sup    0      {vdd}
+vsup   sup    0      pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
 rsup   sup    sup_r  50m
 lsup   sup_r  vdd    1n
-vsupp  supp   0      {vdd}
+vsupp  supp   0      pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
 rsupp  supp   supp_r 50m
 lsupp  supp_r vddp   1n
 
@@ -37,13 +49,13 @@ rxp    xp     inp    100
 vxn    xn     0      dc {vcmin - xdc/2}
 rxn    xn     inn    100
 
-* clock 5.12 MHz, 50% duty, 1 ns edges, 50 ohm
+* clock 5.12 MHz, 1 ns edges, 50 ohm
 vclk   clks   0      pulse({vdd*clk_stop_high} {vdd*(1 - clk_stop_high)}
-+                          {0.5n + clk_stop_high*tper/2} 1n 1n {tper/2 - 1n} {tper} {nclk})
++                          {0.5n + clk_stop_high*duty*tper} 1n 1n {duty*tper - 1n} {tper} {nclk})
 rclk   clks   clk    50
 
-* enable released after 1 us
-ven    ens    0      pwl(0 0 {ten} 0 {ten + 1n} {vdd})
+* enable released after 1 us, or tied to the supply
+ven    ens    0      pwl(0 {en_tie*vdd*(1 - ramp)} {ten} {en_tie*vdd} {ten + 1n} {vdd})
 ren    ens    en     50
 
 xdut   inp inn clk en outp outn vdd vddp 0 calmloop
@@ -63,4 +75,4 @@ cld    fp     fn     15n
 rld    fp     fn     32
 
 .save v(fp) v(fn) v(outp) v(outn) v(sup) v(supp) i(vsup) i(vsupp) i(vlp) i(vln)
-.save v(xdut.strb) v(xdut.run) v(clk)
+.save v(xdut.strb) v(xdut.run) v(xdut.p3) v(clk)

@@ -7,7 +7,7 @@
 
 .param xdc = 0
 .include driver.inc
-.tran 0.5n 55.1u 0 2n
+.tran 0.5n 55.1u 0 {tmax}
 
 .control
 set num_threads=1
@@ -27,6 +27,14 @@ foreach k 1 2 5
   let cm_mv = cm_exc_v * 1e3
   echo "power_mw_en$k = $&p_mw"
   echo "cm_excursion_mv_en$k = $&cm_mv"
+
+  * bridge edges in the window: the idle pattern sets the switching power
+  let high  = v(outp) gt vsup_v/2
+  let npts  = length(high)
+  let rises = (high[1,npts-1] - high[0,npts-2]) gt 0
+  let inwin = (time[1,npts-1] gt t_from) * (time[1,npts-1] lt t_to)
+  let edges = mean(rises*inwin)*(npts - 1)
+  echo "outp_rises_en$k = $&edges"
   set p_list = "$p_list $&p_mw"
 end
 compose p_all values $p_list

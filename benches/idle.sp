@@ -4,7 +4,7 @@
 
 .param xdc = 0
 .include driver.inc
-.tran 0.5n {tstop} 0 2n
+.tran 0.5n {tstop} 0 {tmax}
 
 .control
 set num_threads=1

@@ -53,7 +53,7 @@ rrstb  vrstbs rstb  50
 * ----------------------------------------------------------------------------
 
 xint1  inp inn pp pn i2p i2n i1p i1n vcm vcmi ib
-+      p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 integ1
++      p1 p1b p1d p1db p2 p2b p2d p2db p3 p3d p3db p4 p4d p4db rst rstb vdd 0 integ1
 
 * next stages: Cs2 of integ2 and C1 of ffcomp, left connected in both phases
 xls1   i1p    vcmi  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

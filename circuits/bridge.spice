@@ -66,76 +66,83 @@ xs5p   sa1   ck    qba   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        a
 * ----------------------------------------------------------------------------
 
 * Each first stage senses the gate of the other switch of its half-bridge. Its
-* turn-off path is a strong parallel device, its turn-on path a weak long-channel
-* stack, so a switch is turned off at once but turned on only once the other
-* gate has passed the stage threshold and the stack has charged the next input.
-* That stack delay is the dead time.
+* turn-off path is a strong parallel device and its turn-on path a series stack,
+* so a switch is turned off at once but turned on only once the other gate has
+* passed the stage threshold. The dead time is that crossing plus the on-edge of
+* the taper.
+* The stacks are short-channel because a long-channel stack slows 2.5 times from
+* ff_cold to ss_hot, the taper about 1.6 times. The last stage of each taper
+* then sets the dead time to about 2.2 ns at ff_cold, the fastest case.
 
 * side a, high side: gpa falls when qba, rst and gna are all low
-* 1/1.7 um series p: sets the dead time before the high side turns on
+* 2/0.5 um series p: xa rises once gna is below the stage threshold
 xha1n  xa    qba   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xha2n  xa    rst   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xha3n  xa    gna   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
-xha1p  ha1   qba   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.7        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xha2p  ha2   rst   ha1   vddp sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.7        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xha3p  xa    gna   ha2   vddp sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.7        ad=0.29   as=0.29   pd=2.58    ps=2.58
-* taper to the 7600 um gate: 2 ns off and 3 ns on edges
+xha1p  ha1   qba   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+xha2p  ha2   rst   ha1   vddp sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+xha3p  xa    gna   ha2   vddp sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+* taper to the 7600 um gate: 2 ns off and 3 to 4 ns on edges at tt, the 32 um n
+* sets the dead time before the high side turns on
 xha4n  xa1   xa    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xha4p  xa1   xa    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5        ad=1.74   as=1.74   pd=12.58   ps=12.58
 xha5n  xa2   xa1   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=8    l=0.5        ad=2.32   as=2.32   pd=16.58   ps=16.58
 xha5p  xa2   xa1   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=24   l=0.5        ad=6.96   as=6.96   pd=48.58   ps=48.58
-xha6n  gpa   xa2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=2   ad=11.6   as=11.6   pd=41.16   ps=41.16
+xha6n  gpa   xa2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=32   l=0.5 nf=2   ad=9.28   as=9.28   pd=33.16   ps=33.16
 xha6p  gpa   xa2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=120  l=0.5 nf=6   ad=34.8   as=34.8   pd=123.48  ps=123.48
 
 * side a, low side: gna rises when qba, rstb and gpa are all high
-* 1/5 um series n: sets the dead time before the low side turns on
-xla1n  ya    qba   la1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=5          ad=0.29   as=0.29   pd=2.58    ps=2.58
-xla2n  la1   rstb  la2   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=5          ad=0.29   as=0.29   pd=2.58    ps=2.58
-xla3n  la2   gpa   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=5          ad=0.29   as=0.29   pd=2.58    ps=2.58
+* 1/0.5 um series n against a 12 um p on gpa: ya falls only once gpa is near vddp
+xla1n  ya    qba   la1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
+xla2n  la1   rstb  la2   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
+xla3n  la2   gpa   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
 xla1p  ya    qba   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
 xla2p  ya    rstb  vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
-xla3p  ya    gpa   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
-* taper to the 2400 um gate: 1.3 ns off and 2.3 ns on edges, the 32 um n
-* holds gna low against the output dV/dt
+xla3p  ya    gpa   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5        ad=3.48   as=3.48   pd=24.58   ps=24.58
+* taper to the 2400 um gate: 1.3 ns off and 3 to 4 ns on edges at tt, the 32 um p
+* sets the dead time before the low side turns on, the 32 um n holds gna low
+* against the output dV/dt
 xla4n  ya1   ya    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
 xla4p  ya1   ya    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
 xla5n  ya2   ya1   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5        ad=1.74   as=1.74   pd=12.58   ps=12.58
 xla5p  ya2   ya1   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=18   l=0.5        ad=5.22   as=5.22   pd=36.58   ps=36.58
 xla6n  gna   ya2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=32   l=0.5 nf=2   ad=9.28   as=9.28   pd=33.16   ps=33.16
-xla6p  gna   ya2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=48   l=0.5 nf=2   ad=13.92  as=13.92  pd=49.16   ps=49.16
+xla6p  gna   ya2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5 nf=2   ad=9.28   as=9.28   pd=33.16   ps=33.16
 
 * side b, high side: gpb falls when qa, rst and gnb are all low
-* 1/1.7 um series p: sets the dead time before the high side turns on
+* 2/0.5 um series p: xb rises once gnb is below the stage threshold
 xhb1n  xb    qa    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xhb2n  xb    rst   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xhb3n  xb    gnb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
-xhb1p  hb1   qa    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.7        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xhb2p  hb2   rst   hb1   vddp sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.7        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xhb3p  xb    gnb   hb2   vddp sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1.7        ad=0.29   as=0.29   pd=2.58    ps=2.58
-* taper to the 7600 um gate: 2 ns off and 3 ns on edges
+xhb1p  hb1   qa    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+xhb2p  hb2   rst   hb1   vddp sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+xhb3p  xb    gnb   hb2   vddp sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+* taper to the 7600 um gate: 2 ns off and 3 to 4 ns on edges at tt, the 32 um n
+* sets the dead time before the high side turns on
 xhb4n  xb1   xb    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xhb4p  xb1   xb    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=6    l=0.5        ad=1.74   as=1.74   pd=12.58   ps=12.58
 xhb5n  xb2   xb1   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=8    l=0.5        ad=2.32   as=2.32   pd=16.58   ps=16.58
 xhb5p  xb2   xb1   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=24   l=0.5        ad=6.96   as=6.96   pd=48.58   ps=48.58
-xhb6n  gpb   xb2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=2   ad=11.6   as=11.6   pd=41.16   ps=41.16
+xhb6n  gpb   xb2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=32   l=0.5 nf=2   ad=9.28   as=9.28   pd=33.16   ps=33.16
 xhb6p  gpb   xb2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=120  l=0.5 nf=6   ad=34.8   as=34.8   pd=123.48  ps=123.48
 
 * side b, low side: gnb rises when qa, rstb and gpb are all high
-* 1/5 um series n: sets the dead time before the low side turns on
-xlb1n  yb    qa    lb1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=5          ad=0.29   as=0.29   pd=2.58    ps=2.58
-xlb2n  lb1   rstb  lb2   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=5          ad=0.29   as=0.29   pd=2.58    ps=2.58
-xlb3n  lb2   gpb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=5          ad=0.29   as=0.29   pd=2.58    ps=2.58
+* 1/0.5 um series n against a 12 um p on gpb: yb falls only once gpb is near vddp
+xlb1n  yb    qa    lb1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
+xlb2n  lb1   rstb  lb2   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
+xlb3n  lb2   gpb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
 xlb1p  yb    qa    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
 xlb2p  yb    rstb  vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
-xlb3p  yb    gpb   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
-* taper to the 2400 um gate: 1.3 ns off and 2.3 ns on edges, the 32 um n
-* holds gnb low against the output dV/dt
+xlb3p  yb    gpb   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5        ad=3.48   as=3.48   pd=24.58   ps=24.58
+* taper to the 2400 um gate: 1.3 ns off and 3 to 4 ns on edges at tt, the 32 um p
+* sets the dead time before the low side turns on, the 32 um n holds gnb low
+* against the output dV/dt
 xlb4n  yb1   yb    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
 xlb4p  yb1   yb    vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=3    l=0.5        ad=0.87   as=0.87   pd=6.58    ps=6.58
 xlb5n  yb2   yb1   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5        ad=1.74   as=1.74   pd=12.58   ps=12.58
 xlb5p  yb2   yb1   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=18   l=0.5        ad=5.22   as=5.22   pd=36.58   ps=36.58
 xlb6n  gnb   yb2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=32   l=0.5 nf=2   ad=9.28   as=9.28   pd=33.16   ps=33.16
-xlb6p  gnb   yb2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=48   l=0.5 nf=2   ad=13.92  as=13.92  pd=49.16   ps=49.16
+xlb6p  gnb   yb2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5 nf=2   ad=9.28   as=9.28   pd=33.16   ps=33.16
 
 * ----------------------------------------------------------------------------
 * H-bridge (vddp)

@@ -70,11 +70,18 @@ xi1     a     m     vdd   vss   clkgen_inv wn=6 wp=12 nf=2
 xi2     m     y     vdd   vss   clkgen_inv wn=24 wp=48 nf=4
 .ends clkgen_drv
 
+* phase line driver for the 0.5 pF of the Cs and Cfb switches of sc1
+.subckt clkgen_drvs a y vdd vss
+xi1     a     m     vdd   vss   clkgen_inv wn=2 wp=4
+xi2     m     y     vdd   vss   clkgen_inv wn=8 wp=16 nf=2
+.ends clkgen_drvs
+
 * ----------------------------------------------------------------------------
 * Clock generator
 * ----------------------------------------------------------------------------
 
-.subckt clkgen clk en rdy ib vdd vss p1 p1b p1d p1db p2 p2b p2d p2db strb lnch run rst rstb
+.subckt clkgen clk en rdy ib vdd vss p1 p1b p1d p1db p2 p2b p2d p2db p3 p3d p3db p4 p4d p4db
++ strb lnch run rst rstb
 
 * clock input
 xick    clk   clkb  vdd   vss   clkgen_inv wn=2 wp=4
@@ -117,6 +124,44 @@ xdn1    off1  off1d vdd   vss   clkgen_rcdelay
 xs2     p2db  s2b   vdd   vss   clkgen_inv
 xs2n    p2d   s2b   off2  vdd   vss   clkgen_nor2
 xdn2    off2  off2d vdd   vss   clkgen_rcdelay
+
+* Cs and Cfb phases
+* The delay node is a copy of the launch delay, charged from the fall of the
+* gated clock, so the two RC spreads cancel in the distance from the bridge
+* edge to the sampling instant. p3 samples until late rises, p4 transfers from
+* then to the clock rise, with the same non-overlap as p1 and p2.
+xgf     ckeb  runf  fclr  vdd   vss   clkgen_nand2
+xmfp    nfr   fclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 195 um against the launch's 209 um: the sample falls 0.47 T after the hard
+* bridge edge at tt
+xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=195
+xmfr    nf    fclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcf     nf    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+xif1    nf    lateb vdd   vss   clkgen_inv
+xif2    lateb late  vdd   vss   clkgen_inv
+xgc3    ckeb  late  c3    vdd   vss   clkgen_nand2
+
+* p3 path
+xg3     c3    off4d n3    vdd   vss   clkgen_nand2
+xi3     n3    x3    vdd   vss   clkgen_inv
+xd3p    x3    p3    vdd   vss   clkgen_drvs
+xdl3    x3    x3d   vdd   vss   clkgen_rcdelay
+xi3d    x3d   x3db  vdd   vss   clkgen_inv
+xd3d    x3d   p3d   vdd   vss   clkgen_drvs
+xd3db   x3db  p3db  vdd   vss   clkgen_drvs
+
+* p4 path
+xg4     ckeb  late  off3d n4    vdd   vss   clkgen_nand3
+xi4     n4    x4    vdd   vss   clkgen_inv
+xd4p    x4    p4    vdd   vss   clkgen_drvs
+xdl4    x4    x4d   vdd   vss   clkgen_rcdelay
+xi4d    x4d   x4db  vdd   vss   clkgen_inv
+xd4d    x4d   p4d   vdd   vss   clkgen_drvs
+xd4db   x4db  p4db  vdd   vss   clkgen_drvs
+
+* non-overlap feedback of p3 and p4
+xdn3    p3db  off3d vdd   vss   clkgen_rcdelay
+xdn4    p4db  off4d vdd   vss   clkgen_rcdelay
 
 * comparator strobe
 * High from the fall of p2, after a full p2 only, until lnch rises. Ending it there
@@ -165,8 +210,12 @@ xim1    nmd   present vdd vss  clkgen_inv
 xim2    present absent vdd vss clkgen_inv
 
 * local decoupling
-* 20 pF: the eight phase drivers draw 10 mA peaks through the supply wiring
+* 20 pF: the eight phase drivers draw 10 mA peaks through the supply wiring.
+* The 60 pF with 7.5 ohm in series damps the tank that the 20 pF forms with a
+* 1 nH supply lead, which otherwise rings at about 1 GHz after every phase edge.
 xcdec   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+xcdmp   vdd   cdmp  sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+xrdmp   cdmp  vss   vss   sky130_fd_pr__res_high_po w=100 l=1
 
 * run outputs
 xir1    runs  runb  vdd   vss   clkgen_inv wn=2 wp=4

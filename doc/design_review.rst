@@ -9,8 +9,11 @@ The plan was reviewed before any circuit was designed. The reviewers had only
 the specification and the plan, and each worked concrete cases through it by
 reading and by arithmetic with small behavioural loops. No circuit was
 simulated in the review. A second review of the plan, again by reading only,
-added case R2-1. Each finding below is fixed in the plan or in the circuits,
-and each names the bench, printed figure or make target that covers it.
+added case R2-1. A third reading of the plan, the first cut's circuits and the
+next work, hunting the same kinds of fault with small behavioural loops, added
+cases 8 to 13. Each finding below is fixed in the plan or in the circuits, and
+each names the bench, printed figure or make target that covers it. Section 3
+keeps the repairs that the first cut's own runs called for.
 
 2. Findings
 ===========
@@ -141,3 +144,102 @@ The last column names the run that covers it and its state in this cut.
        75 dB, and exact per-period averaging removes the dead-time loss.
        Still open, listed in ``signoff/pending`` as ``volt_second_feedback``.
        The loop model, which must take SNDR at the load, is not built yet.
+   * - 8
+     - A narrow error pulse at the bridge a time x before the Cfb sample
+       reaches the loop with the weight W(x) = (T/tau) exp(-x/tau) /
+       (1 - exp(-T/tau)). At the first cut's 65 ns W = 1.13, and 5 ns of
+       current-dependent dead time leaves 47 to 50 dB SNDR at the load while
+       the loop's own samples give 89 dB.
+     - high
+     - Cs and Cfb sample on phases of their own (p3, p4) that open about
+       0.47 T after the hard bridge edge, and the dead time is cut to the
+       2 ns floor. The third measure (timing locked to T, or servoed edges)
+       and the SNDR at the load come with the loop model.
+     - Bench drive prints ``edge_to_sample_ns`` at every corner; bench
+       deadtime prints the gate dead time and the node crossings of each
+       edge kind over the load current. The residual at the load in dBc is
+       not built yet (``signoff/pending``, ``volt_second_feedback``).
+   * - 9
+     - The end of p1 follows the falling clock edge, so 45% or 55% duty moves
+       the sample by 10 ns; the W = 1 point with Cfb's charge sharing is
+       0.458 to 0.480 T, about 2 ns later than first stated.
+     - high
+     - The sample is timed from the falling edge through a copy of the
+       launch RC, so the poly and MIM spread cancel. The duty still moves it.
+     - ``make edge-to-sample`` (drive at 45% and 55% duty, ss_hot and
+       ff_cold), figures in ``doc/design_notes.md``.
+   * - 10
+     - Soft edges lag by C VDD / (2 abs(i)) and are only partly soft below
+       about 7 mA, so a fixed compensation replica gains little over good
+       placement.
+     - high
+     - No replica is built. The deadtime bench sweeps the load current and
+       prints the node crossing of every edge kind for the model.
+     - Bench deadtime, ``node_outp_rise_p10ma_ns`` and the rest of the
+       table, at every corner.
+   * - 11
+     - The -92 dBc share of the SNDR budget needs the edge-to-sample
+       distance within about 1 ns of the W = 1 point, which the first
+       tolerances did not give.
+     - high
+     - The timing budget states it; each measure records its residual.
+     - ``edge_to_sample_ns`` at four corners and both duty ends. The model
+       sweep of placement error is not built yet.
+   * - 12
+     - The deadtime bench cannot measure edge-to-sample, a shorter launch
+       path cannot place the edge, and a later Cfb sample changes sc1's
+       ports.
+     - medium
+     - edge-to-sample is measured in the whole driver; the launch path is
+       unchanged; the new phases were settled before sc1 was drawn.
+     - Bench drive; bench ``cfbsettle`` for the transfer at ss_cold and 55%
+       duty.
+   * - 13
+     - The coefficient search could be counted as an attempt on the sndr
+       row, though it moves 83 dB only to 83.3 dB.
+     - medium
+     - Only measures on the dead-time residual count as attempts.
+     - Recorded with the loop model (``signoff/pending``, ``sndr``).
+
+3. Repairs after the first cut
+==============================
+
+The first cut's own runs and its review called for the repairs in the table
+below. Each row names the run that covers it; the figures are in
+``doc/design_notes.md`` and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Case
+     - Fix
+     - Covered by
+   * - One whole-driver run took 9 to 14 CPU-minutes against the 4 of the
+       budget.
+     - Damped local decoupling in clkgen, device bypass, fingers of the
+       extracted ota1 folded into one device. The launch flip-flop needs the
+       simulator's default trtol and chgtol, which costs part of that back.
+     - CPU times in ``doc/design_notes.md``, section 2. Still over the
+       budget and listed in ``signoff/pending``.
+   * - drive_load_power missed at ff_cold (49.17 mW).
+     - The cause was numerical: the launch flip-flop was stepped over with
+       chgtol 1e-13. Default tolerances, and a trim run that takes the gain
+       of the last run.
+     - Row drive_load_power at four corners.
+   * - The en-release spread was 0.209 mW against 0.2 mW.
+     - See ``doc/design_notes.md``, section 3.
+     - ``make en-release``.
+   * - Power-up with en tied high was not run.
+     - Bench powerup.
+     - ``make power-up`` at ss_cold and ff_cold.
+   * - The crossings of the ranges were run as corners only.
+     - ``crossings/crossings.toml`` holds fast and hot at low supply and the
+       passives against the transistors; ss_cold comes from the main
+       configuration.
+     - ``make crossings``, recorded in ``doc/design_notes.md``.
+   * - The p4 transfer does not settle at the slow corner (15% at ss_cold).
+     - Cs moves with Cfb, so the gain ratio holds; the rest is a loop
+       coefficient for the model.
+     - Bench cfbsettle, ``make cfb-settle``; listed in ``signoff/pending``.
+

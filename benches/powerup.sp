@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* powerup.sp -- whole driver powered up with en tied high
+* ----------------------------------------------------------------------------
+* Both supplies ramp from 0 to vdd in 10 us with en tied to vdd, so only the
+* bias-ready flag holds the loop. No bridge switch may conduct before rdy
+* rises, and the first bridge edge follows a few periods after it.
+
+.param xdc    = 0
+.param ramp   = 1
+.param en_tie = 1
+.param ten    = 10u
+.include driver.inc
+.save v(xdut.rdy) v(xdut.xbr.gpa) v(xdut.xbr.gna) v(xdut.xbr.gpb) v(xdut.xbr.gnb)
+.tran 0.5n 25u 0 {tmax}
+
+.control
+set num_threads=1
+run
+
+* bias ready and loop start
+let t_rdy = -1
+let t_run = -1
+let t_edge = -1
+meas tran vfinal find v(vdd) at=24e-6
+let vhalf = vfinal/2
+meas tran t_rdy when v(xdut.rdy)=$&vhalf rise=1
+meas tran t_run when v(xdut.run)=$&vhalf rise=1
+let vbridge = v(outn) - v(outp)
+meas tran t_edge when vbridge=$&vhalf rise=1
+
+* gate drive of every bridge switch before rdy
+let drive_na = v(xdut.xbr.gna)
+let drive_nb = v(xdut.xbr.gnb)
+let drive_pa = v(vddp) - v(xdut.xbr.gpa)
+let drive_pb = v(vddp) - v(xdut.xbr.gpb)
+let vgs_max = -1
+if t_rdy gt 0
+  foreach gate drive_na drive_nb drive_pa drive_pb
+    meas tran vg_peak max $gate from=0 to=$&t_rdy
+    if vg_peak gt vgs_max
+      let vgs_max = vg_peak
+    end
+  end
+end
+
+if (t_rdy gt 0) & (t_run gt t_rdy) & (t_edge gt t_run) & (vgs_max gt -1)
+  let rdy_us        = t_rdy*1e6
+  let run_after_rdy_ns  = (t_run - t_rdy)*1e9
+  let edge_after_rdy_ns = (t_edge - t_rdy)*1e9
+  echo "rdy_us = $&rdy_us"
+  echo "run_after_rdy_ns = $&run_after_rdy_ns"
+  echo "first_edge_after_rdy_ns = $&edge_after_rdy_ns"
+  echo "gate_drive_before_rdy_v = $&vgs_max"
+else
+  echo "powerup: rdy, run or the first bridge edge was not found in order"
+end
+.endc
+.end

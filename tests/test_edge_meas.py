@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_edge_meas.py -- known answers for the edge-to-sample figure
+# ----------------------------------------------------------------------------
+
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "edge_meas_case.sp"
+INCLUDE_LINE = ".include ../../benches/edge_meas.inc"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def run_case(folder, replace=()):
+    """Inline the measurement lines as signoff does, run ngspice, read figures."""
+    deck = CASE.read_text()
+    assert INCLUDE_LINE in deck
+    deck = deck.replace(INCLUDE_LINE, (ROOT / "benches" / "edge_meas.inc").read_text())
+    for old, new in replace:
+        assert old in deck
+        deck = deck.replace(old, new)
+    (folder / "case.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder,
+                            capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, result.stdout
+
+
+def test_rising_edge_to_sample(tmp_path):
+    figures, _ = run_case(tmp_path)
+    assert figures["edge_to_sample_ns"] == pytest.approx(92.0, abs=0.2)
+
+
+def test_later_sample_reads_longer(tmp_path):
+    figures, _ = run_case(tmp_path, [(".param p3_at   = 122n", ".param p3_at   = 150n")])
+    assert figures["edge_to_sample_ns"] == pytest.approx(120.0, abs=0.2)
+
+
+def test_sample_before_rise_wraps_to_next_period(tmp_path):
+    # the rising edge, not the falling one, starts the interval
+    figures, _ = run_case(tmp_path, [(".param rise_at = 30n", ".param rise_at = 140n"),
+                                     (".param fall_at = 130n", ".param fall_at = 190n")])
+    assert figures["edge_to_sample_ns"] == pytest.approx(177.3, abs=0.2)
+
+
+def test_missing_edge_prints_no_figure(tmp_path):
+    figures, stdout = run_case(tmp_path, [("pulse(0 3.3 {rise_at - 0.5n}", "pulse(0 1.0 {rise_at - 0.5n}")])
+    assert "edge_to_sample_ns" not in figures
+    assert "was not found" in stdout

@@ -6,7 +6,11 @@
 
 ## 2. Clock generator
 
-`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 140 kohm and 0.22 pF RC that draws no static current. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously. The local supply carries 20 pF of decoupling.
+`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 140 kohm and 0.22 pF RC that draws no static current. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously.
+
+The Cs and Cfb phases of sc1 come from a second pair with the same non-overlap logic and 8/16 um drivers for about 0.5 pF a line. p3 samples from the rise of the clock until a delay node, charged through 195 um of poly into 0.22 pF from the fall of the gated clock, passes its threshold about 23 ns after the clock falls. p4 follows after the non-overlap and ends with the rising clock edge, together with p2. The delay node is a copy of the launch delay, so the poly and MIM spread moves both alike and largely cancels in the distance from the bridge edge to the sample. The duty of the clock still moves that distance by plus or minus 10 ns at 45 and 55%.
+
+The local supply carries 20 pF of direct decoupling and 60 pF with 7.5 ohm in series, which damps the tank of the 20 pF with a 1 nH supply lead.
 
 ## 3. Comparator
 

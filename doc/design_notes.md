@@ -12,11 +12,20 @@ Each failure met while designing is kept here with its cause and fix, by block.
 
 **The load power of the second drive run missed 50 +- 0.5 mW.** With plain 128-period averages the gain read from the first run and the power of the second run differed by 1 to 2%, and the second run gave 49.4 mW at tt and 50.9 mW at ss_hot. The window ends fall on the ripple current of the 90 uH inductors (L di/dt averaged over 25 us is about 1% of 1.26 V) and on the loop's state, and a plain 128-period average of the behavioural bit stream is off by 2.1% (one sigma). The gain and the steady load power now come from Hann-weighted averages over the same window (0.02% on the behavioural loop), while efficiency keeps load and supply energy over the plain window so that they balance exactly.
 
-**The gain depends on the level.** Even with the weighting, the gain moved by 0.3 to 0.55% between the first and second runs (0.42 V and about 0.43 V), so one extrapolation cannot land within 1% of 50 mW. A third run now trims the input from a power law through the last two runs whenever the second misses. At tt, ss_hot and ss_cold the second run lands (49.67, 50.41 and 50.00 mW). At ff_cold the gain read 2.941, 2.957 and 2.928 V/V at 0.4200, 0.4300 and 0.4284 V, so it jumps by 1% for a 0.4% step of input, and the trim run gave 49.17 mW. The behavioural loop with 5 ns of dead time moves its gain by only 0.14% over the same range, so dead time alone does not explain it, and the cause is not found. The row stands in `signoff/pending`.
+**The gain depends on the level.** Even with the weighting, the gain moved by 0.3 to 0.55% between the first and second runs (0.42 V and about 0.43 V), so one extrapolation cannot land within 1% of 50 mW. A third run trims the input from a power law through the last two runs whenever the second misses. At ff_cold the first cut read 2.941, 2.957 and 2.928 V/V at 0.4200, 0.4300 and 0.4284 V, a 1% jump for a 0.4% step of input, and the trim run gave 49.17 mW.
+
+Idle tones were tested first. The behavioural loop of `model/coefficients.py`, with the differential external filter and the same Hann window over periods 128 to 256, gives 2.9088 to 2.9108 V/V for 41 inputs from 0.415 to 0.435 V at 3.6 V, including the three above. Tones move its window average by 0.03% at most, so they do not explain the jump. The transistors were then run at ff_cold with the window moved. A plain ngspice copy of the whole driver with the new clock phases, at 0.4300 V for 384 periods and with the first cut's solver settings, read -0.935 V/V over the standard window and 1.62 V/V over periods 256 to 384, so the loop itself was failing there, not the window. Saving the launch flip-flop showed why. With chgtol = 1e-13 the charge on its nodes of a few femtofarads is below the truncation tolerance, the simulator stepped over the lnch edge in one 0.8 ns step, and the flip-flop took the wrong value. The first cut's circuit did that in 2 of 54 periods at ff_cold, the circuit with the new clock phases in every second period. With chgtol = 1e-14 (the simulator's default) no period of 23 to 30 missed at ff_cold, with trtol 7 or 10 and with or without device bypass. trtol 20 or chgtol 3e-14 missed 9 to 10 periods of 29, and gear integration or xmu = 0.3 did not help. The harness now keeps chgtol = 1e-14, and the row is taken again at every corner (section 3).
 
 **One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
 
-### 1.2 Integrators
+### 1.2 Sampling instant and charge transfer
+
+1. Cfb first got its own phases alone: it sampled on p3 until about 0.47 T after the hard bridge edge and moved its charge on p4, the rest of p2, while Cs kept p1 and p2. At ss_cold with 55% clock duty p4 is only 50 ns long, and a bench of the first integrator driven by the clock generator (`cfbsettle`) showed a fifth of Cfb's charge still missing when p4 opened, against a fully settled Cs. The driver's gain Cs/Cfb would then have moved with corner and duty. Cs now samples and transfers on the same p3 and p4, so the OTA settles only the difference of the two charges and the gain ratio holds whatever the settling.
+2. The transfer still does not settle at the slow corner. The OTA's closed loop in p4 has a time constant of 10.2 ns at tt and 16.4 ns at ss_cold on the schematic, and the first move of i1 is a kick the wrong way through Ci1. With 2.7 V of prefilter step the part of the move in p4 still missing when p4 opens is 0.8% at tt and 50% duty and 22.6% at ss_cold and 55% duty. The lost charge scales the first integrator's coefficient and is not a gain error. It is listed in `signoff/pending` for the loop model, which takes the settling as a parameter. A faster ota1 or a sampling instant locked to the launch edge (measure 3 of the timing plan) would shorten or remove it.
+3. Between the fall of the clock and the opening of p3, the summing nodes carry neither Cs nor Cfb. With less feedback capacitance the loop is faster there and its phase margin at tt was 64.6 degrees against 65.8 in p1. The `ota1_ac` bench now holds a third copy in that state, and `pm_deg` is the worst of the three.
+4. The sample delay first copied the launch RC exactly (209 um of poly into 0.22 pF), which put the sample 91 to 93 ns after the hard edge at tt with the first bridge. The shorter dead time moves the hard edge earlier, and at 93 to 95 ns the resistor went to 195 um.
+
+### 1.3 Integrators
 
 1. The in-band noise was 5.5 uVrms at tt, 76% of it the flicker of the NMOS sinks, because a folded cascode passes the sink current noise straight to the output. Degenerating every current source with poly units and enlarging the sinks brought the in-band part to 2.4 uVrms. At ss_hot the pair now gives 56% of the in-band noise and the sinks 33%.
 2. Longer sinks (8 um) for flicker cut the p1 phase margin of ota1 to 55 degrees through the drain capacitance at the folding node. The sinks went back to 4 um, where the degeneration still holds their flicker down, and Cr grew to 0.5 pF, which loads only p1. The margin came back to 64 to 66 degrees over the corners.
@@ -29,7 +38,11 @@ Each failure met while designing is kept here with its cause and fix, by block.
 9. In `offset`, `meas ... find v(a,b)` fails, so each side is measured on its own.
 10. The first reset shorted the two outputs together and left the output common mode to the CMFB. Released after two periods from a cold start at ss_cold, Ci kept the wrong common-mode charge, the summing nodes came out near 1.6 V instead of 1.0 V and the tail went into triode, with the output common mode 200 mV low. Reset now holds the outputs at vcm and `cmc` at `cmref` as well, and the summing nodes settle within 10 mV of vcmi.
 
-### 1.3 Bridge and prefilter
+11. With the new Cs and Cfb phases in the loop-gain bench, the extracted ota1 read a phase margin 360 degrees too high, because the unwrapped phase of the loop started a turn away at 1 Hz. The crossing phase is now brought into (-360, 0] before it becomes a margin, and the bench lines are shared by `ota1_ac` and `ota2_ac` in `benches/loopgain.inc`. A test of them with a known two-pole loop also showed that a missing break printed the search's start value of 1000 dB as the DC gain; a copy whose gain cannot be computed now reads -1.
+12. Magic extracts every finger as a transistor of its own, so the extracted ota1 had 206 transistors against 19, and an `idle` run took 10 min 7 s against 9 min 22 s. `layout/fold_fingers.py` folds the fingers that share gate, bulk, length and channel nets into one device with their widths, junction areas and perimeters summed per net, and `make layout` writes that netlist beside Magic's. The main configuration simulates it (`extracted`), and sign-off matches it against the schematic. The analog configurations of ota1 and sc1 keep Magic's own netlist.
+13. Ci1 of 225 units a side would have made the sc1 array 450 units larger. It is one 75.35 by 300 um plate a side (45.35 pF), since it sets only a loop coefficient. Its bottom plate adds 387 fF from i1 to ground against the 50 fF wire estimate, which slows the p4 settling at tt from 10.2 to 12.3 ns (`cfbsettle`, extracted sc1).
+
+### 1.4 Bridge and prefilter
 
 1. The 5 V devices are binned up to 1010 um of width. Without `ngbehavior=hsa` the kit's models find no bin for a 2400 um device even with fingers. Sign-off sets it, and plain ngspice runs need the same line in `.spiceinit`.
 2. The first driver sensed the opposite gate directly and gave only 1.6 to 2.4 ns of dead time at tt. The dead time was moved into weak long-channel turn-on stacks in the sensing stage, which needs no extra delay chain.
@@ -39,7 +52,7 @@ Each failure met while designing is kept here with its cause and fix, by block.
 6. The supply energy at idle depended on the energy exchanged with the external filter, which is far from steady state in a short run. The loss is taken instead as the supply energy less the energy delivered at the outputs.
 7. A first shoot-through check compared unsigned channel currents and flagged the reverse channel conduction during commutation as overlap. Signed by the terminal voltages, the overlap is below 0.16 mA.
 
-### 1.4 Bias, clock generator and comparator
+### 1.5 Bias, clock generator and comparator
 
 1. The first ready flag rose while the supply ramp was still at 1.6 V, when the reference was at 58% of its final current. The current comparator trips near 30% of the final current and the core is headroom-limited below about 2.3 V. A 3.5 pF delay cap, charged by a quarter-size copy of the reference current, now holds rdy low for about 3 us after the trip.
 2. The first comparator trip point sat 7 mV off zero in a nominal run and moved with the previous decision. The NAND latch loaded op and on with a gate capacitance that depends on the latch state, so each decision biased the next. Matched inverters now isolate op and on from a NOR latch, and the ready-for-reset gate moved behind them. The nominal trip point is now within 0.25 mV of zero with no measurable hysteresis.
@@ -49,6 +62,8 @@ Each failure met while designing is kept here with its cause and fix, by block.
 6. Checks in the control section first compared values with `>` inside `let`, which ngspice reads as output redirection, so every decision counted as an error. The benches use `gt` and `lt` throughout.
 7. A strobe search window ran into the clock stopped high, where strb stays high until the detector stops the loop, and the failed measure voided the run. That edge is now excluded from the strobe-width search, and the stop itself is checked by the idle-line measure.
 8. The launch delay was first set by the 10 uA bias current charging a cap. The constant-gm current falls to 6.3 uA at ss_cold (high poly resistance and cold mobility), which stretched strb to lnch to 32 ns against 18 ns at ff_cold. A 140 kohm poly resistor into 0.22 pF now sets it, switched so that it draws no static current, and the spread is 20 to 23 ns from tt to ss_cold.
+9. The 20 pF local decoupling of the clock generator and the 1 nH supply lead rang near 1 GHz after every phase edge, which held about a third of the time points of a whole-driver run. A series resistor on that capacitor removed the ringing but left the logic without a stiff supply at those frequencies. The 20 pF now stays direct, and a 60 pF MIM with 7.5 ohm in series damps the tank (45 periods in 61 s against 76 s without it, at tt).
+10. The clock generator bench first counted two missing Cs and Cfb edges, from the periods that the clock stops in. Only falling clock edges with a rising edge after them are now taken for the p3 and p4 checks.
 
 ## 2. CPU times
 
