@@ -6,11 +6,13 @@
 * rises, and the first bridge edge follows a few periods after it.
 
 .param xdc    = 0
+.include driver.inc
+
+* after the harness, whose defaults they replace
 .param ramp   = 1
 .param en_tie = 1
 .param ten    = 10u
-.include driver.inc
-.save v(xdut.rdy) v(xdut.xbr.gpa) v(xdut.xbr.gna) v(xdut.xbr.gpb) v(xdut.xbr.gnb)
+.save v(vdd) v(vddp) v(xdut.rdy) v(xdut.xbr.gpa) v(xdut.xbr.gna) v(xdut.xbr.gpb) v(xdut.xbr.gnb)
 .tran 0.5n 25u 0 {tmax}
 
 .control

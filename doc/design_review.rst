@@ -226,10 +226,14 @@ below. Each row names the run that covers it; the figures are in
      - The cause was numerical: the launch flip-flop was stepped over with
        chgtol 1e-13. Default tolerances, and a trim run that takes the gain
        of the last run.
-     - Row drive_load_power at four corners.
+     - Row drive_load_power: 50.05 mW at ff_cold, 49.89 to 50.12 mW at tt
+       and ss_hot, but 45.43 mW at ss_cold, where the gain stepped by 5%
+       between trim runs. Still listed in ``signoff/pending``.
    * - The en-release spread was 0.209 mW against 0.2 mW.
-     - See ``doc/design_notes.md``, section 3.
-     - ``make en-release``.
+     - The power follows the number of bridge edges of the idle pattern,
+       which depends on the state of the loop when en rises.
+     - ``make en-release``: 4.931, 4.820 and 4.795 mW, a spread of
+       0.137 mW, with 59, 55 and 54 rising edges in the window.
    * - Power-up with en tied high was not run.
      - Bench powerup.
      - ``make power-up`` at ss_cold and ff_cold.

@@ -3,38 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import math
-import pathlib
-import re
-import subprocess
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "driver_meas_case.sp"
-INCLUDE_LINE = ".include ../../benches/driver_meas.inc"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+import spice_case
 
 T_FROM, T_TO = 26e-6, 51e-6
 
 
 def run_case(folder, replace=()):
-    """Inline the measurement lines as signoff does, run ngspice, read figures."""
-    deck = CASE.read_text()
-    assert INCLUDE_LINE in deck
-    deck = deck.replace(INCLUDE_LINE, (ROOT / "benches" / "driver_meas.inc").read_text())
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    (folder / "case.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder,
-                            capture_output=True, text=True, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice_case.run_case("driver_meas_case.sp", "driver_meas.inc", folder, replace)[0]
 
 
 def window_average(function, weighted):

@@ -2,35 +2,12 @@
 # test_edge_meas.py -- known answers for the edge-to-sample figure
 # ----------------------------------------------------------------------------
 
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "edge_meas_case.sp"
-INCLUDE_LINE = ".include ../../benches/edge_meas.inc"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-
+import spice_case
 
 def run_case(folder, replace=()):
-    """Inline the measurement lines as signoff does, run ngspice, read figures."""
-    deck = CASE.read_text()
-    assert INCLUDE_LINE in deck
-    deck = deck.replace(INCLUDE_LINE, (ROOT / "benches" / "edge_meas.inc").read_text())
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    (folder / "case.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder,
-                            capture_output=True, text=True, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout
+    return spice_case.run_case("edge_meas_case.sp", "edge_meas.inc", folder, replace)
 
 
 def test_rising_edge_to_sample(tmp_path):

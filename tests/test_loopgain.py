@@ -3,37 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "loopgain_case.sp"
-INCLUDE_LINE = ".include ../../benches/loopgain.inc"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+import spice_case
 
 P1, P2, PC = 10e3, 17.3205e6, 100e3
 
 
 def run_case(folder, replace=()):
-    """Inline the loop-gain lines as signoff does, run ngspice, read figures."""
-    deck = CASE.read_text()
-    assert INCLUDE_LINE in deck
-    deck = deck.replace(INCLUDE_LINE, (ROOT / "benches" / "loopgain.inc").read_text())
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    (folder / "case.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder,
-                            capture_output=True, text=True, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice_case.run_case("loopgain_case.sp", "loopgain.inc", folder, replace)[0]
 
 
 def two_pole_crossing():

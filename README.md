@@ -16,29 +16,33 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-The table below gives each row of the specification and of this configuration, from the last whole `signoff run` (make test) on the schematic at tt, ss_hot, ss_cold and ff_cold. "Range" is the least and greatest figure over the corners that the row names.
+The table below gives each row of the specification and of the project's configurations, from a whole `signoff run` of each (make test, `.ci/run` in a clean clone, 40 min of wall time and 134 min of CPU on 8 cores), at tt, ss_hot, ss_cold and ff_cold. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic. "Range" is the least and greatest figure over the corners that the row names.
 
-| Row | Bench | Limit | Range | State |
-|---|---|---|---|---|
-| input-referred noise, 20 Hz to 20 kHz, ss_hot (estimate from `.noise` and kT/C) | noise | at most 12 uVrms | 5.92 uVrms | met |
-| SNDR at -6 dBFS, 1 kHz, model at ss_hot | model | at least 85 dB | not built | pending |
-| efficiency at 50 mW into 32 ohm | drive | at least 70% | 83.6 to 86.3% | met |
-| ota1 DC gain in its network | ota1_ac | at least 66 dB | 83.3 to 89.7 dB | met |
-| ota1 loop phase margin, worse phase | ota1_ac | at least 60 deg | 63.5 to 65.8 deg | met |
-| ota1 CMFB phase margin | ota1_ac | at least 45 deg | 90.6 to 92.9 deg | met |
-| ota2 loop phase margin, worse phase | ota2_ac | at least 60 deg | 71.1 to 73.9 deg | met |
-| ota2 CMFB phase margin | ota2_ac | at least 45 deg | 83.6 to 84.4 deg | met |
-| gate dead time | deadtime | 2 to 12 ns | 3.38 to 7.21 ns | met |
-| idle supply power, tt | idle | at most 8 mW | 3.93 mW | met |
-| closed-loop gain at the load, tt | drive | 2.85 to 3.15 V/V | 3.009 V/V | met |
-| closed-loop gain at the load, every corner | drive | 2.85 to 3.15 V/V | 2.941 to 3.107 V/V | met |
-| bias start-up after a 10 us ramp | startup | at most 20 us | 0 us (within 5% before the ramp ends, at 7.6 to 7.9 us from its start) | met |
-| output offset, 3 sigma of 30 fixed-seed samples, tt | offset | -20 to 20 mV | -7.05 to 6.98 mV | met |
-| DC agreement of model and transistors | agree | at most 2% of FS | not built | pending |
-| load power of the last drive run | drive | 49.5 to 50.5 mW | 49.17 to 50.41 mW (49.17 at ff_cold) | missed, pending |
-| stretch: SNDR 90 dB, 217 Hz ripple rejection 70 dB, model | model | printed only | not built | - |
+| Row | Bench | Limit | Range | Source | State |
+|---|---|---|---|---|---|
+| input-referred noise, 20 Hz to 20 kHz, ss_hot (estimate from `.noise` and kT/C) | noise | at most 12 uVrms | 5.95 uVrms | extracted ota1 | met |
+| SNDR at -6 dBFS, 1 kHz, model at ss_hot | model | at least 85 dB | not built | model | pending |
+| efficiency at 50 mW into 32 ohm | drive | at least 70% | 84.1 to 86.4% | schematic, extracted ota1 and sc1 | met |
+| ota1 DC gain in its network | ota1_ac | at least 66 dB | 83.3 to 89.7 dB | extracted ota1 and sc1 | met |
+| ota1 loop phase margin, worst of p1, start of p2 and p4 | ota1_ac | at least 60 deg | 64.4 to 67.0 deg | extracted ota1 and sc1 | met |
+| ota1 CMFB phase margin | ota1_ac | at least 45 deg | 92.9 to 93.8 deg | extracted ota1 and sc1 | met |
+| ota2 loop phase margin, worse phase | ota2_ac | at least 60 deg | 71.1 to 73.9 deg | schematic | met |
+| ota2 CMFB phase margin | ota2_ac | at least 45 deg | 83.6 to 84.4 deg | schematic | met |
+| gate dead time | deadtime | 2 to 12 ns | 2.15 to 3.91 ns | schematic | met |
+| idle supply power, tt | idle | at most 8 mW | 4.93 mW | schematic, extracted ota1 and sc1 | met |
+| closed-loop gain at the load, tt | drive | 2.85 to 3.15 V/V | 3.015 V/V | schematic, extracted ota1 and sc1 | met |
+| closed-loop gain at the load, every corner | drive | 2.85 to 3.15 V/V | 2.946 to 3.103 V/V | schematic, extracted ota1 and sc1 | met |
+| bias start-up after a 10 us ramp | startup | at most 20 us | 0 us (within 5% before the ramp ends) | schematic | met |
+| output offset, 3 sigma of 30 fixed-seed samples, tt | offset | -20 to 20 mV | -8.87 to 8.13 mV | extracted ota1 and sc1 | met |
+| DC agreement of model and transistors | agree | at most 2% of FS | not built | model and transistors | pending |
+| load power of the last drive run | drive | 49.5 to 50.5 mW | 49.89 to 50.12 mW at tt, ss_hot and ff_cold; 45.43 mW at ss_cold | schematic, extracted ota1 and sc1 | missed at ss_cold, pending |
+| Cs/Cfb of sc1 (`signoff/sc1.toml`, with DRC and LVS) | sc1_ratio | 2.805 to 2.862 | 2.831 | extracted sc1 | met |
+| DC gain of ota1 alone (`signoff/ota1.toml`, with DRC and LVS) | ota1_dc | at least 75 dB | 84.7 to 89.4 dB | extracted ota1 | met |
+| stretch: SNDR 90 dB, 217 Hz ripple rejection 70 dB, model | model | printed only | not built | model | - |
 
-Other figures from the same runs: filter common-mode excursion 2.2 to 7.9 mV in drive and 5.6 mV in idle, strobe-to-bridge delay 21.8 to 36.6 ns, load offset at zero input 0.89 mV (tt). The clock-stop runs (`make clock-stop`, ff_cold and ss_hot) turn the bridge off 382 to 519 ns after the last clock edge and leave 4.2 to 5.4 mV of load DC after 10 us. With en released after 1, 2 and 5 us (`make en-release`, tt) the idle power is 3.929, 3.936 and 3.726 mW, a spread of 0.209 mW that misses the 0.2 mW check and is listed in `signoff/pending`. The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T, and `make volt-seconds` shows that one prefilter sample per period leaves most of a 5 ns dead-time error at the load (47 to 50 dB there). Both are listed in `signoff/pending`. No block is drawn or extracted yet.
+In the same run ota1 and sc1 have zero DRC errors and an LVS match in their own configurations, and both planted faults are caught: a stronger low-side turn-on stage fails the dead-time row, and a pair unit drawn on the wrong side fails LVS. The load power misses at ss_cold, where the gain moved by 5% between two trim runs 0.8% apart in input; the cause is not shown yet and the row stays in `signoff/pending`.
+
+Other figures from the same run: Cs and Cfb sample 89.9 to 93.1 ns after the hard bridge edge (`edge_to_sample_ns`, aimed at 0.47 T = 91.8 ns at tt), the strobe-to-bridge delay is 18.9 to 33.6 ns and the filter common-mode excursion 3.1 to 5.7 mV in drive and 2.8 mV in idle. The longer runs are recorded in `doc/design_notes.md`, section 3: the clock-stop runs, the power-up with en tied high, the en-release sweep, both ends of the clock duty, the settling of the p4 transfer and the crossings of the ranges. One whole-driver run takes 10 min 39 s of CPU alone on this machine, against 4 minutes in the budget (listed in `signoff/pending`). The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T; the loop model with block parameters, the agreement bench and the dead-time residual at the load come next and are listed in `signoff/pending`.
 
 ## Ports
 
@@ -58,7 +62,7 @@ The driver also holds itself in the en-low state while the bias is not ready and
 
 ## Running it
 
-The whole driver at the typical corner, printing its figures (gain, load power, efficiency, filter common-mode excursion, strobe-to-bridge delay):
+The whole driver at the typical corner, printing its figures (gain, load power, efficiency, filter common-mode excursion, strobe-to-bridge delay, bridge edge to Cs and Cfb sample):
 
     make driver
 
@@ -66,7 +70,7 @@ The tests (the sign-off run over every corner, then the tests of the project's P
 
     make test
 
-`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner. The longer runs are `make clock-stop`, `make en-release`, `make crossings` and `make volt-seconds`; their results are recorded in `doc/design_notes.md`.
+`make layout` builds the GDS of ota1 and sc1 from their Magic scripts and the folded extracted netlists that the benches simulate; `make test` runs it first. `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner. The longer runs are `make clock-stop`, `make en-release`, `make power-up`, `make edge-to-sample`, `make cfb-settle`, `make crossings` and `make volt-seconds`; their results are recorded in `doc/design_notes.md`.
 
 ## Tools
 
@@ -74,6 +78,7 @@ The project needs these tools, which it does not install itself:
 
 - `signoff`, the sign-off tool. It runs the benches at the corners of `signoff/calmloop.limits.toml` and holds every figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which `make test` prints.
 - ngspice 45 with the SKY130 kit (`sky130A`) under `$PDK_ROOT`.
+- Magic, with the kit's device generators, for the layouts.
 - Python 3 with numpy and pytest, which `.ci/run` installs with pip.
 
 ## Layout of the repository
@@ -81,8 +86,10 @@ The project needs these tools, which it does not install itself:
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `integ1`, `integ2` and `calmloop` only connect leaves |
+| `layout/` | one Magic script per drawn block (ota1, sc1) and the script that folds the extracted fingers |
+| `crossings/` | configuration of the crossings of the ranges, run by `make crossings` and never by CI |
 | `benches/` | ngspice decks; `driver.inc` and `driver_meas.inc` are the whole-driver harness |
 | `model/` | behavioural loop, coefficients and capacitor ratios, dead-time check |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the Python code and of the whole-driver window figures; `tests/cases/` holds their input decks |
+| `signoff/` | sign-off configurations (the whole driver, and ota1 and sc1 with DRC and LVS), the locked limits and the pending list |
+| `tests/` | tests of the Python code and of the measurement lines; `tests/cases/` holds their input decks and `tests/faults/` the planted faults |
 | `doc/` | design review record and design notes |

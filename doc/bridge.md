@@ -6,7 +6,7 @@ The bridge (`circuits/bridge.spice`) takes the loop decision `q` into a static m
 
 The flip-flop makes both polarities of the decision, so the `qb` port carries no load. While `run` is low the flip-flop is held reset (decision low), all four switches are off and both outputs are held at VDDP/2 by the hold divider. When `run` rises the bridge turns on at once from the reset state (`outp` low, `outn` high), and the first `lnch` edge after that takes `q`. `run` is expected to change away from the `lnch` rising edge.
 
-Each first driver stage senses the gate of the opposite switch of its half-bridge. Turn-off goes through strong parallel devices. Turn-on goes through a weak long-channel series stack (1/1.7 um p for the high side, 1/5 um n for the low side), which charges the next stage only after the other gate has passed the stage threshold. That stack delay sets the dead time, and a switch can never be commanded on while the other gate is still above (below) the sensing threshold.
+Each first driver stage senses the gate of the opposite switch of its half-bridge. Turn-off goes through strong parallel devices. Turn-on goes through a short-channel series stack (2/0.5 um p for the high side, 1/0.5 um n against a 12 um p for the low side), which switches the next stage only after the other gate has passed the stage threshold, so a switch can never be commanded on while the other gate is still above (below) it. The dead time is that crossing plus the on-edge of the taper, whose last stage (32 um) sets it to about 2.2 ns at ff_cold, the fastest case. Short channels keep the spread over the corners to that of the taper, about 1.6 times, where long-channel stacks slowed 2.5 times.
 
 The hold divider is 2 x 50 kohm of res_high_po per side between `vddp` and `vss`, switched by a 12 um p and a 4 um n device that are on only while `run` is low. It presents a 25 kohm source at VDDP/2 and draws about 33 uA per side. The value keeps the en-low state well under the idle budget and still holds the outputs within 1 mV of VDDP/2 against the off-state leakage of the bridge at every corner. Both supplies carry a damped on-chip decoupling capacitor (20 pF with 15 ohm on `vdd`, 50 pF with 7.5 ohm on `vddp`), whose series resistor is near sqrt(L/C) of a 1 nH supply lead.
 
@@ -16,9 +16,9 @@ The main devices are listed in the following table.
 |---|---|---|
 | high-side switch | pfet_g5v0d10v5 7600/0.5 um, nf 152 | 0.89 ohm at tt |
 | low-side switch | nfet_g5v0d10v5 2400/0.5 um, nf 48 | 0.91 ohm at tt |
-| high-side gate buffer | 2/6, 8/24, 40/120 um | 2 ns off and 3 ns on edges |
-| low-side gate buffer | 1/3, 6/18, 32/48 um | 1.3 ns off and 2.3 ns on edges, holds the gate low against dV/dt |
-| dead-time stacks | 1/1.7 um p, 1/5 um n, three in series | 4.4 to 5.2 ns of dead time at tt |
+| high-side gate buffer | 2/6, 8/24, 32/120 um | 2 ns off and 3 to 4 ns on edges at tt |
+| low-side gate buffer | 1/3, 6/18, 32/32 um | 1.3 ns off and 3 to 4 ns on edges at tt, holds the gate low against dV/dt |
+| dead-time stacks | 2/0.5 um p, 1/0.5 um n, three in series | 2.5 to 3.2 ns of dead time at tt |
 
 Junction areas follow one rule: a single finger has ad = as = 0.29 W and pd = ps = 2 (W + 0.29), and a device with nf fingers has ad = as = 0.29 W and pd = ps = W + 0.58 nf.
 
@@ -41,20 +41,36 @@ The feedback capacitor (3.4 pF) draws charge from the prefilter once per period,
 
 The `deadtime` bench drives the bridge with `q` and `qb` from 50 ohm sources with 1 ns edges, a `lnch` pulse 20 ns after each decision and `run` rising after 150 ns. The outputs are loaded by the prefilter, a lumped 3.45 pF per side for Cfb and the summing capacitor, and the external filter, whose capacitors start at VDDP/2. The 53-period pattern has idle toggling, runs of ones and zeros and toggling under load current in both directions, so that every edge of both half-bridges is met with the current either way. Dead time is taken between the 50% gate crossings of every edge. The delay runs from the 50% crossing of `lnch` to the 50% crossing of each output, and the mean over all edges is given with its extremes. The on-resistance is taken at the end of the runs with the load current flowing, and the loss is the supply energy less the energy delivered at the outputs over eight idle periods with 0.5 edges per period and output.
 
-The figures of `signoff sim signoff/calmloop.toml deadtime --corner CORNER` on the schematic are listed below.
+The figures of `signoff sim signoff/calmloop.toml deadtime --corner CORNER` on the schematic are listed below; the crossings come from `crossings/crossings.toml`.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
+| Corner or crossing | min_ns | max_ns | first cut |
+|---|---|---|---|
+| tt | 2.463 | 3.220 | 4.40 to 5.21 |
+| ss_hot | 2.897 | 3.911 | 6.01 to 7.21 |
+| ss_cold | 2.314 | 3.237 | 4.64 to 5.43 |
+| ff_cold | 2.148 | 2.762 | 3.38 to 4.06 |
+| ff, 85 C, 3.0 V, R and C low | 2.809 | 3.651 | 5.24 to 6.40 |
+| ss, 85 C, 3.0 V, R and C low | 2.903 | 3.917 | 6.01 to 7.21 |
+| ff, -20 C, 3.6 V, R and C high | 2.146 | 2.743 | 3.38 to 4.04 |
+
+At tt the launch-to-output delay is 3.91 ns on average (2.52 to 4.72 ns), the on-resistance 0.887 ohm (p) and 0.908 ohm (n), and the idle loss 0.599 mW.
+
+The bench also sweeps the load current with a stiff source between outp and outn, the external filter disconnected, in ten short runs at plus and minus 2, 5, 10, 20 and 40 mA (p for current out of outp, m for current into it). For each edge kind it prints the crossing of VDD/2 after the rising edge of lnch, as `node_outp_rise_p10ma_ns` and so on, for the loop model. The table below gives the crossings at tt in ns.
+
+| Current (mA) | outp rise | outp fall | outn rise | outn fall |
 |---|---|---|---|---|
-| min_ns | 4.40 | 6.01 | 4.64 | 3.38 |
-| max_ns | 5.21 | 7.21 | 5.43 | 4.06 |
-| delay_ns (mean) | 5.21 | 6.77 | 5.58 | 4.14 |
-| delay_min_ns | 2.61 | 3.20 | 2.69 | 2.23 |
-| delay_max_ns | 7.24 | 9.95 | 7.79 | 5.48 |
-| ron_p_ohm | 0.887 | 1.175 | 0.889 | 0.686 |
-| ron_n_ohm | 0.908 | 1.219 | 0.857 | 0.715 |
-| iload_ma | 24.1 | 21.8 | 21.9 | 26.4 |
-| idle_loss_mw | 0.514 | 0.396 | 0.398 | 0.660 |
-| idle_prefilter_mw | 0.908 | 0.696 | 0.725 | 1.127 |
+| -40 | 2.77 | 4.78 | 4.42 | 3.17 |
+| -20 | 3.00 | 4.69 | 4.34 | 3.44 |
+| -10 | 3.56 | 4.62 | 4.27 | 4.12 |
+| -5 | 4.40 | 4.60 | 4.25 | 4.46 |
+| -2 | 4.51 | 4.57 | 4.22 | 4.56 |
+| +2 | 4.59 | 4.50 | 4.14 | 4.61 |
+| +5 | 4.60 | 4.43 | 4.03 | 4.64 |
+| +10 | 4.63 | 4.12 | 3.23 | 4.67 |
+| +20 | 4.69 | 3.41 | 2.65 | 4.73 |
+| +40 | 4.76 | 3.13 | 2.39 | 4.81 |
+
+`overlap_v` is the largest gate drive that both switches of one half-bridge have at the same moment, 0.50 to 0.59 V over the corners, from the gate kick at hard edges; the switches pass 1 mA at 0.60 V (n) and 0.71 V (p) at ff and 85 C. No row holds it.
 
 The longest delays belong to hard-switched edges, where the output waits for the whole dead time, and the shortest to edges that the load current commutes during the dead time.
 
@@ -62,8 +78,8 @@ Further transient runs outside the benches checked the following. Channel curren
 
 ## 4. Simulation cost
 
-The `deadtime` bench (53 periods, 24 output edges) takes 18 to 20 s of CPU time on one thread per corner and about 19 000 time points, measured with two runs in parallel on a shared machine. A 50-period run of the same bench with idle toggling (0.5 edges per period and output) has 18 600 time points and took 10.3 s and 14.6 s of CPU time in two runs, so the figures vary with the load of the machine. Each `lnch` edge costs about 60 time points and each output edge about 250, with the sign-off tolerance reltol = 1e-4.
+The `deadtime` bench takes 14 to 16 s of CPU time on one thread per corner with the current sweep. The first cut's bench (53 periods, 24 output edges) took 18 to 20 s and about 19 000 time points, measured with two runs in parallel on a shared machine. A 50-period run of the same bench with idle toggling (0.5 edges per period and output) has 18 600 time points and took 10.3 s and 14.6 s of CPU time in two runs, so the figures vary with the load of the machine. Each `lnch` edge costs about 60 time points and each output edge about 250, with the sign-off tolerance reltol = 1e-4.
 
 ## 5. Open items
 
-The bridge has not been run inside the whole driver, so its efficiency at 50 mW and its idle share are known only from the block bench. The `lnch`-to-output delay is 5.2 ns on average at tt, below the 10 ns first planned, and spreads from 2.6 to 7.2 ns with the edge type and the load current. The `run` falling case and the en-low hold are not part of a sign-off bench.
+The shortest dead time leaves only 0.15 ns over the 2 ns row, at ff with high R and C, and the longest (3.9 ns at ss_hot) is the shortest found with this topology. The launch flip-flop has nodes of a few femtofarads, which the simulator steps over with loose truncation tolerances (design notes, section 2.2), so every whole-driver bench runs it at the simulator's defaults. The `run` falling case and the en-low hold are not part of a sign-off bench.

@@ -36,13 +36,26 @@ The figures below are from `signoff sim signoff/calmloop.toml BENCH --corner COR
 | ffcomp reset_margin_ns | 7.68 | 7.22 | 7.51 | 7.97 |
 | ffcomp vcm_ripple_mv | 6.97 | 7.01 | 5.41 | 7.85 |
 
+The clock generator with the Cs and Cfb phases was run again at tt, at ss_cold and at the three crossings of `crossings/crossings.toml`, and gave the figures below (the table above is the first cut's).
+
+| Figure | tt | ss_cold | ff, 85 C, 3.0 V, RC low | ss, 85 C, 3.0 V, RC low | ff, -20 C, 3.6 V, RC high |
+|---|---|---|---|---|---|
+| nonoverlap_ns (p1, p2) | 5.53 | 6.68 | 4.96 | 5.30 | 6.13 |
+| nonoverlap34_ns (p3, p4) | 5.11 | 6.28 | 4.50 | 4.82 | 5.74 |
+| sample_after_fall_min_ns | 23.34 | 26.65 | 18.37 | 18.50 | 26.63 |
+| delay_ns | 4.31 | 5.30 | 3.75 | 4.06 | 4.82 |
+| strb_lnch_ns | 19.76 | 24.54 | 15.35 | 14.79 | 25.58 |
+| stop_detect_ns | 454 | 668 | 246 | 257 | 750 |
+| idd_ua | 584 | 517 | - | - | - |
+| edges_missing | 0 | 0 | 0 | 0 | 0 |
+
 settle_us reads 0 because the reference current is within 5% of its final value before the 10 us ramp ends. The bench clips that case to 0 and prints the time from the start of the ramp as settle_ramp_us. The comparator offset was estimated in plain ngspice runs with the kit's tt mismatch models, seeds 1 to 20, a 1.5 mV staircase on x and source phases: mean 0.4 mV, sigma 3.2 mV, worst 5.25 mV, against the 20 mV target. That run is not part of any bench of the configuration.
 
 ## 5. Open items
 
 The reference current is 10.1 uA at tt, 10.0 uA at ss_hot, 10.7 uA at ff_cold and 6.3 uA at ss_cold, as a constant-gm reference gives with the poly corner and mobility. Every block biased from ib1 to ib3 sees that spread.
 
-The clock generator draws about 490 uA at tt, 1.6 mW against 0.4 mW in the power budget. The 24 pF of phase-line load assumed in its bench (3 pF on each of eight lines) takes about 405 uA of that, so the budget holds only if the real switch gates are well below 3 pF a line.
+The clock generator draws about 584 uA at tt with the Cs and Cfb phases, 1.9 mW against 0.4 mW in the power budget. The 24 pF of phase-line load assumed in its bench (3 pF on each of eight lines) takes about 405 uA of that, so the budget holds only if the real switch gates are well below 3 pF a line.
 
-The missing-clock detector still runs from the bias current, so its time spreads from 387 ns at ff_cold to 668 ns at ss_cold, inside the four-period limit of 781 ns.
+The missing-clock detector still runs from the bias current, so its time spreads from 246 ns (ff, 85 C, low R and C) to 750 ns (ff, -20 C, high R and C), inside the four-period limit of 781 ns but only 31 ns from it.
 strb is 15.2 ns wide at ff_cold, short of the 20 ns first planned, while the comparator decides in 1.2 ns there. The launch delay spreads from 14.6 ns at ff_cold to 27.0 ns at ss_hot. The ffcomp bench drives the phases from sources set to the clkgen timing at tt, because a version driven by clkgen itself ran for more than 11 minutes.

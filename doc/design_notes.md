@@ -14,7 +14,9 @@ Each failure met while designing is kept here with its cause and fix, by block.
 
 **The gain depends on the level.** Even with the weighting, the gain moved by 0.3 to 0.55% between the first and second runs (0.42 V and about 0.43 V), so one extrapolation cannot land within 1% of 50 mW. A third run trims the input from a power law through the last two runs whenever the second misses. At ff_cold the first cut read 2.941, 2.957 and 2.928 V/V at 0.4200, 0.4300 and 0.4284 V, a 1% jump for a 0.4% step of input, and the trim run gave 49.17 mW.
 
-Idle tones were tested first. The behavioural loop of `model/coefficients.py`, with the differential external filter and the same Hann window over periods 128 to 256, gives 2.9088 to 2.9108 V/V for 41 inputs from 0.415 to 0.435 V at 3.6 V, including the three above. Tones move its window average by 0.03% at most, so they do not explain the jump. The transistors were then run at ff_cold with the window moved. A plain ngspice copy of the whole driver with the new clock phases, at 0.4300 V for 384 periods and with the first cut's solver settings, read -0.935 V/V over the standard window and 1.62 V/V over periods 256 to 384, so the loop itself was failing there, not the window. Saving the launch flip-flop showed why. With chgtol = 1e-13 the charge on its nodes of a few femtofarads is below the truncation tolerance, the simulator stepped over the lnch edge in one 0.8 ns step, and the flip-flop took the wrong value. The first cut's circuit did that in 2 of 54 periods at ff_cold, the circuit with the new clock phases in every second period. With chgtol = 1e-14 (the simulator's default) no period of 23 to 30 missed at ff_cold, with trtol 7 or 10 and with or without device bypass. trtol 20 or chgtol 3e-14 missed 9 to 10 periods of 29, and gear integration or xmu = 0.3 did not help. The harness now keeps chgtol = 1e-14, and the row is taken again at every corner (section 3).
+Idle tones were tested first. The behavioural loop of `model/coefficients.py`, with the differential external filter and the same Hann window over periods 128 to 256, gives 2.9088 to 2.9108 V/V for 41 inputs from 0.415 to 0.435 V at 3.6 V, including the three above. Tones move its window average by 0.03% at most, so they do not explain the jump. The transistors were then run at ff_cold with the window moved. A plain ngspice copy of the whole driver with the new clock phases, at 0.4300 V for 384 periods and with the first cut's solver settings, read -0.935 V/V over the standard window and 1.62 V/V over periods 256 to 384, so the loop itself was failing there, not the window. Saving the launch flip-flop showed why. With chgtol = 1e-13 the charge on its nodes of a few femtofarads is below the truncation tolerance, the simulator stepped over the lnch edge in one 0.8 ns step, and the flip-flop took the wrong value. The first cut's circuit did that in 2 of 54 periods at ff_cold, the circuit with the new clock phases in every second period. With chgtol = 1e-14 (the simulator's default) no period of 23 to 30 missed at ff_cold, with trtol 7 or 10 and with or without device bypass. trtol 20 or chgtol 3e-14 missed 9 to 10 periods of 29, and gear integration or xmu = 0.3 did not help. The harness now keeps the simulator's defaults (section 2.2), and at ff_cold the second run lands at 50.05 mW.
+
+The third run first trimmed the input from a power law through the last two runs. At ss_cold the power barely moved between them and the law asked for 6.6 kV, which stopped the run at its operating point; the trim now takes the gain of the last run alone. With it the CI run lands at 50.12, 49.89 and 50.05 mW at tt, ss_hot and ff_cold, but at ss_cold the gain read 3.055, 3.079 and 2.932 V/V at 0.420, 0.414 and 0.411 V and the third run gave 45.43 mW. A 5% step for 0.8% of input is far beyond the loop's linear errors and points to wrong bits. A short run at ss_cold with trtol 10 showed the launch flip-flop missing 1 period of 59, and trtol 7 none of 59, but the 256-period runs at ss_cold have not been searched for misses yet. The row stays in `signoff/pending`.
 
 **One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
 
@@ -52,6 +54,12 @@ Idle tones were tested first. The behavioural loop of `model/coefficients.py`, w
 6. The supply energy at idle depended on the energy exchanged with the external filter, which is far from steady state in a short run. The loss is taken instead as the supply energy less the energy delivered at the outputs.
 7. A first shoot-through check compared unsigned channel currents and flagged the reverse channel conduction during commutation as overlap. Signed by the terminal voltages, the overlap is below 0.16 mA.
 
+8. The long-channel turn-on stacks (1/1.7 um p, 1/5 um n) made the dead time follow mobility: they slowed 2.5 times from ff_cold to ss_hot, against 1.6 times for the taper, and gave 3.38 to 7.21 ns. Short-channel stacks, with the last taper stage setting the dead time, give 2.15 to 3.92 ns over the corners and the crossings.
+9. A weaker last taper stage added dead time but also spread it with the load current: with a 30 um low-side p the soft and hard edges at ss_hot lay 0.94 ns apart. The last stage stays at 32 um, and part of the delay moved into the sensing threshold (a 12 um p on the other gate).
+10. Delay added early in the taper cost 3 to 6 times more at ss_hot than at ff_cold, because slow edges compound, so none was added there.
+11. At plus and minus 40 mA the current sweep stalled ngspice at ss_hot with reltol 1e-4: soft edges drive the node about 1.2 V past the rail into the body diodes and kick the gates past vddp. The sweep runs at reltol 1e-3 and then resets for the main run; its node crossings lie within 50 ps of a run with 20 ps steps.
+12. In the control language, `compose` read a list such as `40e-3 -2e-3` as a subtraction, so negative values need parentheses, and vectors made after a second `tran` belong to that run's plot, so results are carried in the const plot.
+
 ### 1.5 Bias, clock generator and comparator
 
 1. The first ready flag rose while the supply ramp was still at 1.6 V, when the reference was at 58% of its final current. The current comparator trips near 30% of the final current and the core is headroom-limited below about 2.3 V. A 3.5 pF delay cap, charged by a quarter-size copy of the reference current, now holds rdy low for about 3 us after the trip.
@@ -67,35 +75,125 @@ Idle tones were tested first. The behavioural loop of `model/coefficients.py`, w
 
 ## 2. CPU times
 
-Every ngspice run uses one thread. The CPU times below are user time of `signoff sim` on this machine (8 cores), measured while other simulations shared it.
+Every ngspice run uses one thread. CPU times are user time on this machine (8 cores, AMD EPYC). "Alone" means no other simulation ran beside it; the others had four to seven beside them, which costs up to a third more.
 
-The table below gives the times of the whole-driver runs.
+### 2.1 Where the time goes
 
-| Run | CPU time | Note |
+A plain ngspice copy of the first cut's idle deck at tt, run for 1 us and 40 periods, took 79 s with 296 time points a period at about 4 Newton iterations each. The points gather at the clock edges: 127 from 0 to 35 ns after the rising edge (p2 to p1, strobe, comparator, launch and bridge) and 97 from 95 to 125 ns (p1 to p2 and the start of the transfer). 64 a period were steps at the 2 ns ceiling in the quiet parts. Variants of the same 45 periods gave the times below.
+
+| Variant of the 45-period profile | CPU (s) | points |
 |---|---|---|
-| idle at tt, one run of 1 us plus 256 periods | 9 min 22 s | load 2 to 4 on the machine |
-| drive at tt, two such runs | 18 min 48 s | load 2 to 4 on the machine |
-| 56 periods from a plain ngspice copy of the deck | 126 s | 2.25 s a period |
+| first cut as it was | 79 | 16 296 |
+| 1 nH supply leads replaced by 1 mohm | 38 | 8 653 |
+| 15 ohm in series with the clock generator's 20 pF | 47 | 10 786 |
+| 10 ns step ceiling | 58 | 13 929 |
+| reltol 2e-3 | 45 | 10 540 |
+| gear integration | slower, stopped | - |
 
-One whole-driver run takes about 9 minutes against the 4 minutes of the budget, 2.3 times over. The circuit has about 270 transistors, and each Newton iteration costs about 1.8 ms. A period has about 285 time points at about 5.5 iterations each, and they gather at the clock edges (0 to 30 ns and 95 to 120 ns into the period), where the phase drivers, the comparator and the bridge switch. The harness already sets reltol 1e-3 (the block benches run at 1e-4, which made a run 2.6 times slower), KLU (15% faster) and trtol 10 with chgtol 1e-13 (30% faster). trtol 20 gave a wrong supply current and is not used. Fewer transistors in the launch flip-flop and the clock generator, and a comparator that regenerates in fewer steps, are the remaining ways to the budget.
+The leads rang with the undamped 20 pF of the clock generator, so that capacitor now has a 60 pF damper beside it (section 1.5, item 9). With it, removing the leads saves nothing more.
 
-The block benches take seconds each (ota1_ac 3 to 4 s, ota2_ac 3 s, noise 2 s, deadtime 18 to 20 s, startup 2 s a corner), except offset (about 18 s a sample, 30 samples a corner), clkgen (3 to 3.5 minutes) and ffcomp (1.2 to 1.7 minutes), which are not run by `signoff run` because no row uses them.
+### 2.2 Solver settings against a tight reference
 
-The whole CI (`.ci/run` in a fresh clone with an empty HOME, on this machine with 8 cores) took 21 min 8 s of wall time and 71 min 55 s of CPU. The spec check of `signoff run` took 1263 s of that, and the drive bench sets it: its four corners run in parallel, and ff_cold needs a third whole-driver run. This is within the 30 minutes aimed at on 8 cores. On a machine with 2 cores the same work is about 36 minutes of wall time or more, since the 72 minutes of CPU then share two cores.
+Each setting was compared on the same circuit (new clock phases, first bridge, schematic) at tt in full 256-period runs at a fixed 0.42 V input, with the gain, the Hann-weighted load power and the efficiency of driver_meas.inc. The tight reference uses trtol 1 and chgtol 1e-14 without bypass.
+
+| Settings (reltol 1e-3, KLU) | gain (V/V) | load power (mW) | efficiency (%) | CPU |
+|---|---|---|---|---|
+| trtol 1, chgtol 1e-14 (reference) | 2.97921 | 48.929 | 83.976 | 29 min 29 s |
+| trtol 10, chgtol 1e-13 (first cut) | 2.97584 | 48.824 | 83.930 | 6 min 36 s |
+| trtol 10, chgtol 1e-14, bypass | 2.97788 | 48.897 | 84.138 | 7 min 34 s |
+| trtol 20, chgtol 1e-14, bypass | 2.97819 | 48.896 | 84.127 | 5 min 9 s |
+
+On an earlier copy of the circuit, device bypass alone moved the gain by 0.05%, the load power by 0.09% and the efficiency by 0.15 points, with 18% less CPU; a 4 ns ceiling moved the load power by 0.12%, and reltol 2e-3 with a 10 ns ceiling by 1.7%. Those two were dropped.
+
+The figures at tt do not show the launch flip-flop. Short runs at 0.43 V (ff_cold) and 0.416 V (ss_cold) counted the periods in which the bridge did not take the comparator's decision.
+
+| Settings | ff_cold | ss_cold |
+|---|---|---|
+| trtol 10, chgtol 1e-13 (first cut's circuit) | 2 of 54 | - |
+| trtol 10, chgtol 1e-13 (new phases, damped decoupling) | about 1 in 2 | - |
+| trtol 10, chgtol 1e-14, bypass | 0 of 23 | 1 of 59 |
+| trtol 7, chgtol 1e-14, bypass | 0 of 23 | 0 of 59 |
+| trtol 20, chgtol 1e-14, bypass | 9 of 29 | - |
+
+The harness keeps the simulator's defaults, trtol 7 and chgtol 1e-14, with KLU and device bypass.
+
+### 2.3 Whole-driver runs
+
+One whole-driver run at tt (idle, 1 us and 256 periods, extracted ota1 and sc1) took 10 min 39 s of CPU alone on the machine, against 6 min 45 s for the first cut here at the start of this work and 4 minutes in the budget. It is listed in `signoff/pending` as `cpu_whole_driver`. The flip-flop needs the default tolerances, and about 600 transistors (266 of them in the clock generator) switch through about 320 time points a period. Fewer transistors in the clock generator and a launch flip-flop that the simulator can step over safely are the ways left.
+
+### 2.4 CI
+
+`.ci/run` in a clean clone with an empty HOME took 40 min 6 s of wall time and 134 min 25 s of CPU on 8 cores, with three to five simulations of the make targets beside it. The spec check of the whole driver took 2330 s of that, set by the drive bench, whose four corners run in parallel with two or three whole-driver runs each (ss_cold needed three). The analog configurations of ota1 and sc1 took under a minute each, with DRC, LVS and extraction, and the planted faults 16 s and 5 s. That misses the 30 minutes aimed at on 8 cores, and on a machine with 2 cores the 134 CPU-minutes would take over an hour. The deadtime bench takes 14 to 16 s a corner, the other block benches of the rows a few seconds each and offset about 9 minutes of CPU for its 30 samples.
 
 ## 3. Longer runs
 
-The longer runs are make targets outside CI. Their results are recorded here, with the run that made them, all on the schematic.
+The longer runs are make targets outside CI. Their results are recorded here, with the run that made them. ota1 and sc1 are extracted in all of them and the other blocks are schematics, unless a line says otherwise.
 
 **Clock stop** (`make clock-stop`, bench clockstop at ff_cold and ss_hot). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. Both hold, as the table below shows.
 
 | Corner | off after stop, low and high (ns) | load DC after 10 us, low and high (mV) |
 |---|---|---|
-| ff_cold | 381.7, 384.8 | 4.43, 4.19 |
-| ss_hot | 515.6, 519.1 | 5.35, 5.00 |
+| ff_cold | 381.7, 383.8 | 4.49, 4.14 |
+| ss_hot | 515.6, 519.3 | 3.61, 4.23 |
 
 A first version of the bench averaged the load from 4 to 9 us after the stop and read 28 to 29 mV. That is the filter discharging through the 32 ohm load (tau about 1.8 us), not an offset, so the window was moved to the end of the 10 us stop.
 
-**En release** (`make en-release`, bench enrelease at tt). Idle power with en released after 1, 2 and 5 us, each averaged over the last 128 of its own 256 periods, must agree within 0.2 mW, and the filter common mode must stay within 50 mV of VDD/2. The powers are 3.929, 3.936 and 3.726 mW, a spread of 0.209 mW, so the check misses by 0.009 mW; the common-mode excursion is 5.6, 4.2 and 6.1 mV. The cause of the lower power at 5 us has not been analysed. Two first versions of the bench failed: ngspice did not expand the en time built by string substitution, and `.tran` keeps the stop time that it first read, so the runs with en at 2 and 5 us ended before their windows. The window now lives in the const plot and the stop time is fixed at 55.1 us.
+**Power-up with en tied high** (`make power-up`, bench powerup at ss_cold and ff_cold). Both supplies ramp from 0 in 10 us with en tied to vdd, so only the bias-ready flag holds the loop off. The table below gives the time at which rdy rises, the time from rdy to run and to the first bridge edge (the bridge differential passing VDD/2), and the largest gate drive of any of the four switches before rdy (vgs for the n switches, vddp - vg for the p switches).
 
-**Not run yet.** The power-up with en tied high, the full-scale and overload runs of the model and the crossings of the block benches (`make crossings`) have not been run. They are listed in `signoff/pending`.
+| Corner | rdy (us) | run after rdy (ns) | first edge after rdy (ns) | gate drive before rdy (V) |
+|---|---|---|---|---|
+| ss_cold | 7.65 | 162 | 166 | 0.297 |
+| ff_cold | 5.32 | 157 | 161 | 0.296 |
+
+The gate drive stays below the 0.6 V at which a switch passes 1 mA at the fastest corner, so no switch conducts before the bias is ready. A first version of the deck set its ramp and en parameters before including the harness, whose defaults then replaced them; it ran an ordinary start and read rdy at 7 ps. The parameters now follow the include.
+
+**En release** (`make en-release`, bench enrelease at tt). Idle power with en released after 1, 2 and 5 us, each averaged over the last 128 of its own 256 periods, must agree within 0.2 mW, and the filter common mode must stay within 50 mV of VDD/2. The table below gives each run with the rising edges of outp in its window.
+
+| en after | power (mW) | rising edges of outp in 128 periods | common-mode excursion (mV) |
+|---|---|---|---|
+| 1 us | 4.931 | 59 | 2.78 |
+| 2 us | 4.820 | 55 | 1.77 |
+| 5 us | 4.795 | 54 | 3.37 |
+
+The spread is 0.137 mW, so the check holds. The power follows the number of bridge edges, about 0.027 mW for each edge more in the window: at zero input the loop settles into an idle pattern that depends on its state when en rises, and the switching power of the bridge and its drivers follows that pattern. The first cut's spread of 0.209 mW (3.929, 3.936 and 3.726 mW) had the same cause; its runs did not count the edges.
+
+**Both ends of the clock duty** (`make edge-to-sample`, bench drive at ss_hot and ff_cold with 45% and 55% duty). The sample is timed from the falling clock edge, so the duty moves it, as the table below shows with the four corners at 50% from the CI run.
+
+| Corner | duty | edge_to_sample_ns | gain_vv | p_load_mw |
+|---|---|---|---|---|
+| tt | 50% | 91.99 | 3.015 | 50.12 |
+| ss_hot | 45% | 80.25 | 3.120 | 50.00 |
+| ss_hot | 50% | 89.93 | 3.103 | 49.89 |
+| ss_hot | 55% | 99.80 | 3.073 | 50.15 |
+| ss_cold | 50% | 90.79 | 3.055 | 45.43 (trim failed) |
+| ff_cold | 45% | 83.45 | 2.962 | 50.03 |
+| ff_cold | 50% | 93.09 | 2.946 | 50.05 |
+| ff_cold | 55% | 103.17 | 2.932 | 49.91 |
+
+Against the W = 1 point of 0.47 T (91.8 ns), the corners at 50% lie within -1.9 and +1.3 ns, and the duty moves the sample by about plus and minus 10 ns. The gain moves by 1.5% at ss_hot and 1.0% at ff_cold from 45% to 55% duty. Timing the sample from the launch edge through a delay locked to T (measure 3) would remove this.
+
+**Settling of the p4 transfer** (`make cfb-settle`, bench cfbsettle). The part of the move in p4 still missing when p4 opens, as defined in `doc/integrators.md`, is given below.
+
+| Case | p4 (ns) | tau (ns) | settle_pct |
+|---|---|---|---|
+| tt, 50% duty | 67.0 | 12.3 | 1.87 |
+| tt, 55% duty | 58.7 | 11.6 | 3.54 |
+| ss_cold, 50% duty | 61.8 | 18.3 | 15.1 |
+| ss_cold, 55% duty | 52.1 | 18.3 | 26.5 |
+
+The transfer does not settle at ss_cold. The slow cases are those where the constant-gm bias current falls to 6.2 to 6.3 uA with high poly resistance (ss_cold, and ff with high R and C at 11.4%); with low R and C it is 0.2 to 0.3%. This stays listed in `signoff/pending` as `cfb_transfer_settling`.
+
+**Crossings** (`make crossings`). Each block's shortest bench ran once at ss_cold from the main configuration and at three crossings from `crossings/crossings.toml`: ff at 85 C and 3.0 V with low R and C, ss at 85 C and 3.0 V with low R and C, and ff at -20 C and 3.6 V with high R and C. No block stopped working and no row was missed there. The table below gives the main figures; the deadtime figures are in `doc/bridge.md` and the clock generator's in `doc/control.md`.
+
+| Figure | ss_cold | ff, 85 C, 3.0 V, RC low | ss, 85 C, 3.0 V, RC low | ff, -20 C, 3.6 V, RC high |
+|---|---|---|---|---|
+| bias ib1 (uA) | 6.33 | 16.6 | 17.9 | 6.15 |
+| noise input_uvrms | 4.90 | 6.92 | 6.91 | 4.89 |
+| ota1 dc_gain_db, pm_deg, cm_pm_deg | 87.9, 65.4, 92.9 | 82.9, 66.1, 95.0 | 83.2, 65.3, 94.8 | 90.3, 66.0, 92.9 |
+| ota2 dc_gain_db, pm_deg, cm_pm_deg | 87.3, 71.0, 83.8 | 82.5, 73.7, 84.1 | 82.8, 71.6, 83.4 | 89.6, 74.7, 84.5 |
+| ffcomp decide_ns, errors | 1.74, 0 | 1.79, 0 | 2.09, 0 | 1.15, 0 |
+| cfbsettle settle_pct (50% duty) | 15.1 | 0.20 | 0.28 | 11.4 |
+| startup settle_us | 0 | 0 | 0 | 0 |
+| deadtime min_ns, max_ns | 2.31, 3.24 | 2.81, 3.65 | 2.90, 3.92 | 2.15, 2.74 |
+
+The noise row names ss_hot alone, and the crossings at 85 C with low poly resistance read 6.9 uVrms against 5.95 at ss_hot, still under the 12 uVrms of the row. The missing-clock detector reaches 750 ns with high R and C, 31 ns inside its four-period limit.
