@@ -228,7 +228,8 @@ below. Each row names the run that covers it; the figures are in
        of the last run.
      - Row drive_load_power: 50.05 mW at ff_cold, 49.89 to 50.12 mW at tt
        and ss_hot, but 45.43 mW at ss_cold, where the gain stepped by 5%
-       between trim runs. Still listed in ``signoff/pending``.
+       between trim runs: the loop falls into a limit cycle there at some
+       inputs. Still listed in ``signoff/pending``.
    * - The en-release spread was 0.209 mW against 0.2 mW.
      - The power follows the number of bridge edges of the idle pattern,
        which depends on the state of the loop when en rises.

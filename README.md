@@ -40,7 +40,7 @@ The table below gives each row of the specification and of the project's configu
 | DC gain of ota1 alone (`signoff/ota1.toml`, with DRC and LVS) | ota1_dc | at least 75 dB | 84.7 to 89.4 dB | extracted ota1 | met |
 | stretch: SNDR 90 dB, 217 Hz ripple rejection 70 dB, model | model | printed only | not built | model | - |
 
-In the same run ota1 and sc1 have zero DRC errors and an LVS match in their own configurations, and both planted faults are caught: a stronger low-side turn-on stage fails the dead-time row, and a pair unit drawn on the wrong side fails LVS. The load power misses at ss_cold, where the gain moved by 5% between two trim runs 0.8% apart in input; the cause is not shown yet and the row stays in `signoff/pending`.
+In the same run ota1 and sc1 have zero DRC errors and an LVS match in their own configurations, and both planted faults are caught: a stronger low-side turn-on stage fails the dead-time row, and a pair unit drawn on the wrong side fails LVS. The load power misses at ss_cold: there the loop falls into a limit cycle of about 20 clock periods at some inputs, most likely because the shorter p4 transfer does not settle at the low bias current of that corner. It stays in `signoff/pending` with that finding.
 
 Other figures from the same run: Cs and Cfb sample 89.9 to 93.1 ns after the hard bridge edge (`edge_to_sample_ns`, aimed at 0.47 T = 91.8 ns at tt), the strobe-to-bridge delay is 18.9 to 33.6 ns and the filter common-mode excursion 3.1 to 5.7 mV in drive and 2.8 mV in idle. The longer runs are recorded in `doc/design_notes.md`, section 3: the clock-stop runs, the power-up with en tied high, the en-release sweep, both ends of the clock duty, the settling of the p4 transfer and the crossings of the ranges. One whole-driver run takes 10 min 39 s of CPU alone on this machine, against 4 minutes in the budget (listed in `signoff/pending`). The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T; the loop model with block parameters, the agreement bench and the dead-time residual at the load come next and are listed in `signoff/pending`.
 

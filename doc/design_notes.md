@@ -16,7 +16,7 @@ Each failure met while designing is kept here with its cause and fix, by block.
 
 Idle tones were tested first. The behavioural loop of `model/coefficients.py`, with the differential external filter and the same Hann window over periods 128 to 256, gives 2.9088 to 2.9108 V/V for 41 inputs from 0.415 to 0.435 V at 3.6 V, including the three above. Tones move its window average by 0.03% at most, so they do not explain the jump. The transistors were then run at ff_cold with the window moved. A plain ngspice copy of the whole driver with the new clock phases, at 0.4300 V for 384 periods and with the first cut's solver settings, read -0.935 V/V over the standard window and 1.62 V/V over periods 256 to 384, so the loop itself was failing there, not the window. Saving the launch flip-flop showed why. With chgtol = 1e-13 the charge on its nodes of a few femtofarads is below the truncation tolerance, the simulator stepped over the lnch edge in one 0.8 ns step, and the flip-flop took the wrong value. The first cut's circuit did that in 2 of 54 periods at ff_cold, the circuit with the new clock phases in every second period. With chgtol = 1e-14 (the simulator's default) no period of 23 to 30 missed at ff_cold, with trtol 7 or 10 and with or without device bypass. trtol 20 or chgtol 3e-14 missed 9 to 10 periods of 29, and gear integration or xmu = 0.3 did not help. The harness now keeps the simulator's defaults (section 2.2), and at ff_cold the second run lands at 50.05 mW.
 
-The third run first trimmed the input from a power law through the last two runs. At ss_cold the power barely moved between them and the law asked for 6.6 kV, which stopped the run at its operating point; the trim now takes the gain of the last run alone. With it the CI run lands at 50.12, 49.89 and 50.05 mW at tt, ss_hot and ff_cold, but at ss_cold the gain read 3.055, 3.079 and 2.932 V/V at 0.420, 0.414 and 0.411 V and the third run gave 45.43 mW. A 5% step for 0.8% of input is far beyond the loop's linear errors and points to wrong bits. A short run at ss_cold with trtol 10 showed the launch flip-flop missing 1 period of 59, and trtol 7 none of 59, but the 256-period runs at ss_cold have not been searched for misses yet. The row stays in `signoff/pending`.
+The third run first trimmed the input from a power law through the last two runs. At ss_cold the power barely moved between them and the law asked for 6.6 kV, which stopped the run at its operating point; the trim now takes the gain of the last run alone. With it the CI run lands at 50.12, 49.89 and 50.05 mW at tt, ss_hot and ff_cold, but at ss_cold the gain read 3.055, 3.079 and 2.932 V/V at 0.420, 0.414 and 0.411 V and the third run gave 45.43 mW. A 5% step for 0.8% of input is far beyond the loop's linear errors and points to wrong bits. A plain ngspice copy of the whole driver at ss_cold and 0.411 V with the defaults (schematic ota1 and sc1, 256 periods) showed the flip-flop missing only 2 periods of 250, but a gain of 2.03 V/V. Its integrator outputs showed why: the loop had fallen into a limit cycle of about 20 clock periods, in which the bridge output averaged over five periods swings between +3 and -3 V and i1 reaches -1.3 V. At ss_cold the p4 transfer leaves 15 to 26% of its move unsettled (section 3) when the comparator reads i1, and the first move of i1 in p4 is a kick the wrong way, which is the suspected cause; it has not been shown by a run with a longer p4. The first cut, whose charge moved over the whole of p2, landed at 50.00 mW at ss_cold. Both rows stay in `signoff/pending` (`drive_load_power`, `ss_cold_limit_cycle`).
 
 **One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
 
