@@ -125,4 +125,4 @@ Magic adds the metal4 to metal3 overlap above each MIM capacitor to the kit's mo
 
 The noise figure is an estimate by construction. The folded part uses G from a network without switches, and the switch junctions at the summing node are a 20 fF estimate. The summing caps of ffcomp are left connected in both phases in `offset` and in the transient above, which is a heavier load than the real one. The ss corner of the swing run used the kit's nominal resistors and capacitors, unlike ss_cold in the configuration, and the swing and step runs above are from the schematic before Cs and Cfb moved to p3 and p4.
 
-The charge transfer in p4 does not settle at the slow corner (15% of the last move missing at ss_cold and 50% duty, and more at 55%), because the p4 window is 50 to 67 ns against the 90 ns of p2 and the ota1 loop in p4 is 13 to 20 MHz. The missing charge scales the first integrator's coefficient; the loop model takes it as a parameter. It is listed in `signoff/pending`.
+The charge transfer in p4 does not settle at the slow corner (15% of the last move missing at ss_cold and 50% duty, and more at 55%), because the p4 window is 50 to 67 ns against the 90 ns of p2 and the ota1 loop in p4 is 13 to 20 MHz. The missing charge scales the first integrator's coefficient, and the comparator reads i1 before it has settled. At ss_cold the whole driver falls into a limit cycle at some inputs, which is most likely this (design notes, section 1.1). Both are listed in `signoff/pending`.
