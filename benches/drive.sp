@@ -4,7 +4,8 @@
 * The first run measures the gain at 0.42 V and the second sets the input
 * from it for 50 mW into the load. A third run trims the input from the gain of
 * the second when the second misses 50 +- 0.5 mW (row drive_load_power). A
-* power law through two runs is not used: with 0.3% between them it gave 6.6 kV.
+* power law through two runs is not used: where the power barely moved between
+* them it asked for 6.6 kV.
 * Gain and load power are the Hann-weighted figures of driver_meas.inc, and
 * efficiency takes load and supply energy over the same plain window.
 
