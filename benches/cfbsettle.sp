@@ -2,10 +2,14 @@
 * cfbsettle.sp -- settling of Cfb's charge transfer in p4
 * ----------------------------------------------------------------------------
 * The first integrator runs from the clock generator's own phases with the
-* prefilter inputs alternating by 2.7 V every period, the largest step that
-* Cfb carries. The last 8 ns of each p4 are fitted by one exponential, which
-* gives its time constant and the final value that i1 heads for. settle_pct
-* is the part of the move in p4 still missing when p4 opens.
+* input alternating by 0.8 V and the prefilter sources by 2.7 V every period,
+* in the phase in which the Cs and Cfb charges add. The prefilter's own RC
+* leaves i1 a move of about 0.18 V a period, near the largest of the loop. settle_pct is the part of the move still missing when p4 opens,
+* where the comparator reads i1, against the value that i1 reaches just before
+* the next p4. drift_pct is the part that i1 still moves in the last 20 ns
+* before that p4, which shows that this value is settled. The last 8 ns of p4
+* are fitted by one exponential for the time constant tau_ns alone, because
+* the tail is slower than that exponential at the slow corner.
 
 .include ../circuits/integ1.spice
 .option num_threads=1
@@ -27,9 +31,10 @@ rclk   clks   clk   50
 ven    ens    0     pwl(0 0 300n 0 301n {vdd})
 ren    ens    en    50
 
-vinp   vinps  0     1.65
+.param xstep = 0.8
+vinp   vinps  0     pulse({1.65 + xstep/2} {1.65 - xstep/2} 0.5n 1n 1n {tper - 1n} {2*tper})
 rinp   vinps  inp   100
-vinn   vinns  0     1.65
+vinn   vinns  0     pulse({1.65 - xstep/2} {1.65 + xstep/2} 0.5n 1n 1n {tper - 1n} {2*tper})
 rinn   vinns  inn   100
 
 * prefilter outputs through the prefilter's own 4.7 kohm, flipped at the clock rise
@@ -86,6 +91,8 @@ let vi1 = v(i1p) - v(i1n)
 meas tran vdd_avg avg v(vdd) from=1u to=2u
 let vhalf = vdd_avg/2
 let settle_pct = -1
+let drift_pct = -1
+let move_v = -1
 let p4_width_ns = -1
 let bad = 0
 let tau_ns = -1
@@ -106,12 +113,20 @@ foreach tstart 1.67e-6 1.86e-6 2.06e-6 2.25e-6
     meas tran y0 find vi1 at=$&t0
     meas tran y1 find vi1 at=$&t1
     meas tran y2 find vi1 at=$&t2
+    let t_next = t_rise + 195.3125e-9 - 1e-9
+    let t_early = t_next - 20e-9
+    meas tran i1_next find vi1 at=$&t_next
+    meas tran i1_early find vi1 at=$&t_early
     let ratio = (y2 - y1)/(y1 - y0)
     if (ratio le 0) | (ratio ge 1)
       let bad = 1
     else
-      let y_final = y2 + (y2 - y1)*ratio/(1 - ratio)
-      let part = 100*abs(y_final - y2)/abs(y_final - i1_start)
+      let part = 100*abs(i1_next - y2)/abs(i1_next - i1_start)
+      let part_drift = 100*abs(i1_next - i1_early)/abs(i1_next - i1_start)
+      let move_v = abs(i1_next - i1_start)
+      if part_drift gt drift_pct
+        let drift_pct = part_drift
+      end
       if part gt settle_pct
         let settle_pct = part
         let tau_ns = -4/ln(ratio)
@@ -122,6 +137,8 @@ foreach tstart 1.67e-6 1.86e-6 2.06e-6 2.25e-6
 end
 if bad eq 0
   echo "settle_pct = $&settle_pct"
+  echo "drift_pct = $&drift_pct"
+  echo "move_v = $&move_v"
   echo "tau_ns = $&tau_ns"
   echo "p4_width_ns = $&p4_width_ns"
 else

@@ -10,15 +10,17 @@
 .include ../circuits/calmloop.spice
 
 * Solver: the block benches run at reltol 1e-4, which makes a whole-driver run
-* 2.6 times slower than 1e-3. trtol and chgtol stay at the simulator's
-* defaults (7 and 1e-14). With trtol 10 and chgtol 1e-13 the charge on the
-* launch flip-flop's nodes of a few femtofarads lay inside the truncation
-* tolerance, the lnch edge was crossed in one 1 ns step and the flip-flop took
-* the wrong value in about one period of 27 at ff_cold; trtol 10 with chgtol
-* 1e-14 still missed one of 59 at ss_cold. KLU and device bypass, which skips
-* the model of every transistor whose terminals did not move, save time.
-.option reltol=1e-3 klu trtol=7 chgtol=1e-14 bypass=1
-.param tmax = 2n
+* 2.6 times slower than 1e-3. chgtol 1e-13 is safe only because the launch and
+* run flip-flops hold their nodes with keepers. With the clocked feedback they
+* had before, the launch flip-flop kept its old decision in 26 of 38 periods at
+* ff_cold when the lnch edge was crossed in one step. trtol 10 moves gain and
+* load power by less than 0.01% against trtol 2 (trtol 1 stopped on a time
+* step too small at a soft bridge edge). At trtol 20 the gain fell by 0.13%, and the comparator latch flipped at the end of a strobe in one period
+* of 58 at ss_cold and at ff_cold. KLU and device bypass, which skips the model
+* of every transistor whose terminals did not move, save time. The quiet part
+* of each period runs at the 5 ns ceiling.
+.option reltol=1e-3 klu trtol=10 chgtol=1e-13 bypass=1
+.param tmax = 5n
 
 .param tper  = 195.3125n
 .param ten   = 1u

@@ -45,7 +45,10 @@ vcin   vcin   0     1.65
 * OTA in its p2 network
 * ----------------------------------------------------------------------------
 
-iib    ib     0     10u
+* ota1 bias from the bias block, which sets it at each corner
+xbias vddn 0 ib ib2b ib3b vcmb vcmib rdyb bias
+xlb2 ib2b ib2b vddn vddn sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3 ib3b ib3b vddn vddn sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xota   fn fp i1p i1n cmc cmref ib vddn 0 ota1
 
 * input reference: series source at the pins
@@ -100,7 +103,10 @@ rdmb   mb     vcmis 1e9 noisy=0
 * Second copy for the pair's gate capacitance
 * ----------------------------------------------------------------------------
 
-iibm   ibm    0     10u
+* ota1 bias from the bias block, which sets it at each corner
+xbiasm vddm 0 ibm ib2m ib3m vcmm vcmim rdym bias
+xlb2m ib2m ib2m vddm vddm sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3m ib3m ib3m vddm vddm sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xotam  fnm fpm i1pm i1nm cmcm cmrefm ibm vddm 0 ota1
 vtp    fpm    xpm   dc 0 ac 0
 vtn    fnm    xnm   dc 0 ac 0

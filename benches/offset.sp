@@ -27,7 +27,10 @@ vcms   vcms   0     {vdd/2}
 rcms   vcms   vcm   100
 vcmis  vcmis  0     {vdd/3}
 rcmis  vcmis  vcmi  100
-iib    ib     0     10u
+* ota1 bias from the bias block, which sets it at each corner
+xbias vdd 0 ib ib2b ib3b vcmb vcmib rdyb bias
+xlb2 ib2b ib2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3 ib3b ib3b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 vinp   vinps  0     1.65
 rinp   vinps  inp   100

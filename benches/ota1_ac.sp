@@ -55,7 +55,10 @@ vcin    1.65n   0       1.65
 * ----------------------------------------------------------------------------
 
 vsupp1  vdd     vddp1   0
-iibp1   ibp1    0       10u
+* ota1 bias from the bias block, which sets it at each corner
+xbiasp1 vddp1 0 ibp1 ib2p1 ib3p1 vcmp1 vcmip1 rdyp1 bias
+xlb2p1 ib2p1 ib2p1 vddp1 vddp1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3p1 ib3p1 ib3p1 vddp1 vddp1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xotap1  fnp1    fpp1    opp1 onp1 fcmp1 cmrefp1 ibp1 vddp1 0 ota1
 xscp1   inp     inn     pp pn i2p i2n opp1 onp1 rpp1 rnp1 rcmp1 cmrefp1 vcm vcmi
 +       hi lo hi lo lo hi lo hi hi hi lo lo lo hi lo hi vddp1 0 sc1
@@ -89,7 +92,10 @@ rdmp1b  xscp1.mb vcmi    1e9 noisy=0
 * ----------------------------------------------------------------------------
 
 vsupp2e vdd     vddp2e  0
-iibp2e  ibp2e   0       10u
+* ota1 bias from the bias block, which sets it at each corner
+xbiasp2e vddp2e 0 ibp2e ib2p2e ib3p2e vcmp2e vcmip2e rdyp2e bias
+xlb2p2e ib2p2e ib2p2e vddp2e vddp2e sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3p2e ib3p2e ib3p2e vddp2e vddp2e sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xotap2e fnp2e   fpp2e   opp2e onp2e fcmp2e cmrefp2e ibp2e vddp2e 0 ota1
 xscp2e  inp     inn     pp pn i2p i2n opp2e onp2e rpp2e rnp2e rcmp2e cmrefp2e vcm vcmi
 +       lo hi lo hi hi lo hi lo hi hi lo lo lo hi lo hi vddp2e 0 sc1
@@ -124,7 +130,10 @@ rdmp2eb xscp2e.mb vcmi    1e9 noisy=0
 * ----------------------------------------------------------------------------
 
 vsupp2  vdd     vddp2   0
-iibp2   ibp2    0       10u
+* ota1 bias from the bias block, which sets it at each corner
+xbiasp2 vddp2 0 ibp2 ib2p2 ib3p2 vcmp2 vcmip2 rdyp2 bias
+xlb2p2 ib2p2 ib2p2 vddp2 vddp2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3p2 ib3p2 ib3p2 vddp2 vddp2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xotap2  fnp2    fpp2    opp2 onp2 fcmp2 cmrefp2 ibp2 vddp2 0 ota1
 xscp2   inp     inn     pp pn i2p i2n opp2 onp2 rpp2 rnp2 rcmp2 cmrefp2 vcm vcmi
 +       lo hi lo hi hi lo hi lo lo lo hi hi hi lo lo hi vddp2 0 sc1

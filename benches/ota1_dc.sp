@@ -21,7 +21,8 @@
 vsup   vsups  0      {vdd}
 rsup   vsups  vdd    50m
 vsen   vdd    vddo   0
-iib    ib     0      10u
+* 20 uA, what the bias block sinks for ota1 at tt
+iib    ib     0      20u
 
 vcm    vcm    0      1.65
 

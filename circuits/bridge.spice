@@ -34,6 +34,11 @@ xckp   ck    ckb   vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        a
 * Static master-slave pair, transparent while lnch is low, taking q on the lnch
 * rising edge. While run is low it is held reset (qa low, qba high), so the first
 * edge after run rises starts from outp low and outn high.
+* Each latch holds its node with a weak 1/4 um keeper instead of a clocked
+* feedback gate, so an input gate that conducts at all overrides the stored
+* value. With clocked feedback the slave's hold path could fight the master
+* through the slave input gate, and the pair kept the old decision whenever the
+* simulator crossed the lnch edge in one time step with loose tolerances.
 * 1 um n and 2 um p: minimum logic, the delay that matters is the driver's
 
 * master
@@ -43,10 +48,8 @@ xm2n   ma2   ma1   mn1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        a
 xm3n   mn1   rstb  vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
 xm2p   ma2   ma1   vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xm3p   ma2   rstb  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
-xm4n   mfb   ma2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xm4p   mfb   ma2   vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
-xm5n   ma1   ck    mfb   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xm5p   ma1   ckb   mfb   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+xm4n   ma1   ma2   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2          ad=0.12   as=0.12   pd=1.42    ps=1.42
+xm4p   ma1   ma2   vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2          ad=0.12   as=0.12   pd=1.42    ps=1.42
 
 * slave
 * 2 um n and 4 um p: qa drives side b and the qba inverter
@@ -58,8 +61,8 @@ xs2p   sp1   sa1   vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5        a
 xs3p   qa    rst   sp1   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5        ad=1.16   as=1.16   pd=8.58    ps=8.58
 xs4n   qba   qa    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
 xs4p   qba   qa    vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5        ad=1.16   as=1.16   pd=8.58    ps=8.58
-xs5n   sa1   ckb   qba   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5        ad=0.29   as=0.29   pd=2.58    ps=2.58
-xs5p   sa1   ck    qba   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58    ps=4.58
+xs5n   sa1   qa    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2          ad=0.12   as=0.12   pd=1.42    ps=1.42
+xs5p   sa1   qa    vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2          ad=0.12   as=0.12   pd=1.42    ps=1.42
 
 * ----------------------------------------------------------------------------
 * Dead-time gate drivers (vddp)

@@ -49,18 +49,23 @@ xc      db    vss   sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 xi2     db    y     vdd   vss   clkgen_inv wn=1 wp=2
 .ends clkgen_rcdelay
 
+* weak keeper, 1/4 um: any conducting gate into the node overrides it
+.subckt clkgen_keep a y vdd vss
+xn      y     a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp      y     a     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clkgen_keep
+
 * flip-flop on the rising edge of ck, reset while r is high
-.subckt clkgen_dff d ck r rb q vdd vss
-xic     ck    ckb   vdd   vss   clkgen_inv
-xid     ckb   ckd   vdd   vss   clkgen_inv
-xt1     d     ma    ckb   ckd   vdd   vss   clkgen_tg
+* ckb is the complement of ck from the clock input buffer. Each latch holds its
+* node with a keeper rather than a clocked feedback gate, so no clock state has
+* a solution that keeps the old value against a conducting input gate.
+.subckt clkgen_dff d ck ckb r rb q vdd vss
+xt1     d     ma    ckb   ck    vdd   vss   clkgen_tg
 xg1     ma    rb    mb    vdd   vss   clkgen_nand2
-xif1    mb    mf    vdd   vss   clkgen_inv
-xt2     mf    ma    ckd   ckb   vdd   vss   clkgen_tg
-xt3     mb    sa    ckd   ckb   vdd   vss   clkgen_tg
+xk1     mb    ma    vdd   vss   clkgen_keep
+xt2     mb    sa    ck    ckb   vdd   vss   clkgen_tg
 xg2     sa    r     q     vdd   vss   clkgen_nor2
-xif2    q     sf    vdd   vss   clkgen_inv
-xt4     sf    sa    ckb   ckd   vdd   vss   clkgen_tg
+xk2     q     sa    vdd   vss   clkgen_keep
 .ends clkgen_dff
 
 * phase line driver for 3 pF
@@ -90,8 +95,8 @@ xick2   clkb  ck    vdd   vss   clkgen_inv wn=2 wp=4
 * run register
 xgen    en    rdy   enrb  vdd   vss   clkgen_nand2
 xien    enrb  enr   vdd   vss   clkgen_inv
-xffr    enr   ck    absent present runs vdd vss clkgen_dff
-xffrf   runs  clkb  absent present runf vdd vss clkgen_dff
+xffr    enr   ck    clkb  absent present runs vdd vss clkgen_dff
+xffrf   runs  clkb  ck    absent present runf vdd vss clkgen_dff
 
 * gated clock: held high, so p1 is held, while run is low
 xgce    clkb  runs  cke   vdd   vss   clkgen_nand2
@@ -132,9 +137,8 @@ xdn2    off2  off2d vdd   vss   clkgen_rcdelay
 * then to the clock rise, with the same non-overlap as p1 and p2.
 xgf     ckeb  runf  fclr  vdd   vss   clkgen_nand2
 xmfp    nfr   fclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 195 um against the launch's 209 um: the sample falls 0.47 T after the hard
-* bridge edge at tt
-xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=195
+* 86 um against the launch's 100 um
+xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=86
 xmfr    nf    fclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcf     nf    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 xif1    nf    lateb vdd   vss   clkgen_inv
@@ -186,10 +190,10 @@ xmib    ib    ib    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=
 * of p1. An RC sets the delay because the bias current spreads by -37% at ss_cold.
 xgl     cke   runf  lclr  vdd   vss   clkgen_nand2
 xmlp    nlr   lclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 209 um of 0.5 um poly: 140 kohm
-xrl     nlr   nl    vss   sky130_fd_pr__res_high_po w=0.5 l=209
+* 100 um of 0.5 um poly: about 66 kohm
+xrl     nlr   nl    vss   sky130_fd_pr__res_high_po w=0.5 l=100
 xmlr    nl    lclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.22 pF: 0.7 RC about 20 ns
+* 0.22 pF: strb to lnch about 9 ns at tt
 xcl     nl    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 xil1    nl    lnchb vdd   vss   clkgen_inv
 xil2    lnchb lnch  vdd   vss   clkgen_inv wn=2 wp=4

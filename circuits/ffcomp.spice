@@ -45,15 +45,15 @@ xr1     vcm   b1    r     rb    vdd   vss   ffcomp_tg wn=2 wp=4
 xr2     vcm   b2    r     rb    vdd   vss   ffcomp_tg wn=4 wp=8
 xrp     vcm   bp    r     rb    vdd   vss   ffcomp_tg wn=1 wp=2
 xrt     vcm   top   r     rb    vdd   vss   ffcomp_tg wn=4 wp=8
-* Cx : C1 : C2 : Cp = 6.6 : 16 : 42.5 : 0.9 with Cp = 50 fF, C = 2 fF/um2 x (w + 0.15)(l + 0.15)
-* 367 fF
-xcx     top   bx    sky130_fd_pr__cap_mim_m3_1 w=13.40 l=13.40
+* Cx : C1 : C2 : Cp = 6.6 : 13.33 : 25 : 0.6, 66.7 fF a weight, C = 2 fF/um2 x (w + 0.15)(l + 0.15)
+* 440 fF
+xcx     top   bx    sky130_fd_pr__cap_mim_m3_1 w=14.68 l=14.68
 * 889 fF
 xc1     top   b1    sky130_fd_pr__cap_mim_m3_1 w=20.93 l=20.93
-* 2.361 pF
-xc2     top   b2    sky130_fd_pr__cap_mim_m3_1 w=34.21 l=34.21
-* 50 fF
-xcp     top   bp    sky130_fd_pr__cap_mim_m3_1 w=4.85  l=4.85
+* 1.667 pF
+xc2     top   b2    sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* 40 fF
+xcp     top   bp    sky130_fd_pr__cap_mim_m3_1 w=4.32  l=4.32
 * top plate wiring, estimate
 cwire   top   vss   20f
 .ends ffcomp_side

@@ -46,8 +46,21 @@ def test_capacitor_values_follow_the_scaling():
     assert caps["cfb"] == pytest.approx(3.6e-12)
     assert caps["ci1"] == pytest.approx(45e-12)
     assert caps["ci2"] == pytest.approx(3.0e-12)
-    assert caps["cp"] == pytest.approx(50e-15)
-    assert caps["c2"] / caps["cp"] == pytest.approx((8.5 / 0.2) / 0.9)
+    assert caps["cp"] == pytest.approx(40e-15)
+    assert caps["c2"] / caps["cp"] == pytest.approx((5.0 / 0.2) / 0.6)
+    assert caps["c1"] == pytest.approx(889e-15, rel=1e-3)
+
+
+def test_plan_coefficients_cycle_where_the_slow_corner_did():
+    levels = (0.3, 0.5, 0.7, 0.9)
+    assert any(loop.limit_cycle(level, loop.PLAN_COEFFICIENTS, 1.26, 0.75) for level in levels)
+    assert not any(loop.limit_cycle(level, loop.COEFFICIENTS, 1.26, 0.75) for level in levels)
+
+
+def test_chosen_coefficients_settle_over_the_corners():
+    for tau in (0.76, 1.0, 1.33):
+        for level in (0.2, 0.4, 0.6, 0.8, 0.9):
+            assert not loop.limit_cycle(level, tau=tau, alpha=0.75), (tau, level)
 
 
 def test_garbled_inputs_fail():
@@ -57,6 +70,10 @@ def test_garbled_inputs_fail():
         loop.simulate([])
     with pytest.raises(ValueError):
         loop.simulate([0.1] * 10, tau=0)
+    with pytest.raises(ValueError):
+        loop.simulate([0.1] * 10, alpha=0)
+    with pytest.raises(ValueError):
+        loop.limit_cycle(1.2)
     with pytest.raises(ValueError):
         loop.sndr_db(np.zeros(16), 1e3)
     with pytest.raises(ValueError):

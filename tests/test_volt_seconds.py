@@ -22,10 +22,12 @@ def test_boxcar_feedback_removes_dead_time_error():
 
 
 def test_rc_feedback_leaves_error_of_known_sign():
-    # the single sample weights an edge by more than one, so the loop
-    # over-corrects: the load lands beyond the input, on the input's side
+    # with the first cut's sample 65 ns after the edge, the single sample weights
+    # an edge by more than one, so the loop over-corrects: the load lands beyond
+    # the input, on the input's side
     for level in (0.3, -0.3):
-        _, load = volt_seconds.simulate(np.full(8192, level), DEAD_TIME, "rc")
+        _, load = volt_seconds.simulate(np.full(8192, level), DEAD_TIME, "rc",
+                                        edge=30e-9 / loop.T, sample_a=95e-9 / loop.T)
         residual = load[2048:].mean() - level
         assert np.sign(residual) == np.sign(level)
         assert 1e-3 < abs(residual) < 2 * 2 * DEAD_TIME

@@ -4,8 +4,8 @@
 T = 1e9/5.12e6
 t_first = 0.0           # first period start, ns
 n0 = 4                  # first period of the sequence
-units = {'x': 6.6, 'i1': 16.0, 'i2': 42.5, 'p': 0.9}
-ctot = 66.0
+units = {'x': 6.6, 'i1': 13.33, 'i2': 25.0, 'p': 0.6}
+ctot = sum(units.values())
 cases = []              # (input, value applied, expected sign, kind)
 for k in ['x', 'i1', 'i2', 'p']:
     sgn = -1.0 if k == 'p' else 1.0

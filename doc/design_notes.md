@@ -16,7 +16,11 @@ Each failure met while designing is kept here with its cause and fix, by block.
 
 Idle tones were tested first. The behavioural loop of `model/coefficients.py`, with the differential external filter and the same Hann window over periods 128 to 256, gives 2.9088 to 2.9108 V/V for 41 inputs from 0.415 to 0.435 V at 3.6 V, including the three above. Tones move its window average by 0.03% at most, so they do not explain the jump. The transistors were then run at ff_cold with the window moved. A plain ngspice copy of the whole driver with the new clock phases, at 0.4300 V for 384 periods and with the first cut's solver settings, read -0.935 V/V over the standard window and 1.62 V/V over periods 256 to 384, so the loop itself was failing there, not the window. Saving the launch flip-flop showed why. With chgtol = 1e-13 the charge on its nodes of a few femtofarads is below the truncation tolerance, the simulator stepped over the lnch edge in one 0.8 ns step, and the flip-flop took the wrong value. The first cut's circuit did that in 2 of 54 periods at ff_cold, the circuit with the new clock phases in every second period. With chgtol = 1e-14 (the simulator's default) no period of 23 to 30 missed at ff_cold, with trtol 7 or 10 and with or without device bypass. trtol 20 or chgtol 3e-14 missed 9 to 10 periods of 29, and gear integration or xmu = 0.3 did not help. The harness now keeps the simulator's defaults (section 2.2), and at ff_cold the second run lands at 50.05 mW.
 
-The third run first trimmed the input from a power law through the last two runs. At ss_cold the power barely moved between them and the law asked for 6.6 kV, which stopped the run at its operating point; the trim now takes the gain of the last run alone. With it the CI run lands at 50.12, 49.89 and 50.05 mW at tt, ss_hot and ff_cold, but at ss_cold the gain read 3.055, 3.079 and 2.932 V/V at 0.420, 0.414 and 0.411 V and the third run gave 45.43 mW. A 5% step for 0.8% of input is far beyond the loop's linear errors and points to wrong bits. A plain ngspice copy of the whole driver at ss_cold and 0.411 V with the defaults (schematic ota1 and sc1, 256 periods) showed the flip-flop missing only 2 periods of 250, but a gain of 2.03 V/V. Its integrator outputs showed why: the loop had fallen into a limit cycle of about 20 clock periods, in which the bridge output averaged over five periods swings between +3 and -3 V and i1 reaches -1.3 V. At ss_cold the p4 transfer leaves 15 to 26% of its move unsettled (section 3) when the comparator reads i1, and the first move of i1 in p4 is a kick the wrong way, which is the suspected cause; it has not been shown by a run with a longer p4. The first cut, whose charge moved over the whole of p2, landed at 50.00 mW at ss_cold. Both rows stay in `signoff/pending` (`drive_load_power`, `ss_cold_limit_cycle`).
+The third run first trimmed the input from a power law through the last two runs. At ss_cold the power barely moved between them and the law asked for 6.6 kV, which stopped the run at its operating point; the trim now takes the gain of the last run alone. With it the CI run lands at 50.12, 49.89 and 50.05 mW at tt, ss_hot and ff_cold, but at ss_cold the gain read 3.055, 3.079 and 2.932 V/V at 0.420, 0.414 and 0.411 V and the third run gave 45.43 mW. A 5% step for 0.8% of input is far beyond the loop's linear errors and points to wrong bits. A plain ngspice copy of the whole driver at ss_cold and 0.411 V with the defaults (schematic ota1 and sc1, 256 periods) showed the flip-flop missing only 2 periods of 250, but a gain of 2.03 V/V. Its integrator outputs showed why: the loop had fallen into a limit cycle of about 20 clock periods, in which the bridge stays at one rail for 8 to 14 periods, i1 ramps by 0.12 V a period between +0.8 and -0.9 V and i2 swings by plus and minus 0.6 V. The comparator followed its weights in every period, so the fault lay in the loop, not in a block.
+
+**The plan's coefficients cycle at the slow corners.** The behavioural loop of `model/coefficients.py` was given the sampling instants of the Cs and Cfb phases and the part alpha of the p4 transfer that the comparator sees, and released from a prefilter charged to the low rail, as after en. With the plan's k1 = 4.8, k2 = 8.5 and kp = 0.9 it fell into the same cycle at tau = 1.26 T (the prefilter at ss_cold) with alpha = 0.75 to 0.85, the settling that `cfbsettle` gave at ss_cold, and even with alpha = 1 it cycled at 0.8 to 0.9 of full scale from tau = 1.0 T. The modulation index of 0.9 had never been run. A search over k1, k2 and kp (4 to 13, 4 to 14 and 0.6 to 2.4, with g of 4e-4 to 1.2e-3) kept the sets that settle after an en release at 0.3 to 0.9 of full scale for tau of 0.76 T (alpha 1), 1.0 T (0.95), 1.33 T (0.95), 1.26 T (0.7) and 1.45 T (0.85), and took the one with the best mean SNDR of four tones at -6 dBFS at four of those points: k1 = 4, k2 = 5 and kp = 0.6, with kd = 2.2 and g = 8e-4 kept. On one 2^16-point record of the loop's own bits (`make coefficients`) it gives 84.1, 87.1 and 85.8 dB at tau of 0.76, 1.0 and 1.3 T, against 86.5, 88.9 and 89.2 dB for the plan's set, so the margin costs 2 to 3.4 dB of quantization noise. The summing caps of ffcomp now hold Cx : C1 : C2 : Cp = 6.6 : 13.33 : 25 : 0.6 with C1 kept at 889 fF. The coefficient search at the real sampling instants with all the block parameters belongs to the loop model.
+
+**The p4 window was short.** The launch delay of 20 to 23 ns was four times what the comparator needs (1.2 to 2.1 ns to decide). It is now 8.8 ns at tt and 11.1 ns at ss_cold (100 um of poly into 0.22 pF), and the copy that times the sample went from 195 to 86 um, so the sample stays 0.47 T after the hard edge while p4 starts about 12 ns earlier. With both changes the drive bench at ss_cold lands at 50.03 mW in two runs, with 3.107 and 3.108 V/V at 0.420 and 0.407 V (`signoff sim ... drive --corner ss_cold`, 19 min 25 s of wall time).
 
 **One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
 
