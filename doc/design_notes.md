@@ -31,6 +31,9 @@ The third run first trimmed the input from a power law through the last two runs
 3. Between the fall of the clock and the opening of p3, the summing nodes carry neither Cs nor Cfb. With less feedback capacitance the loop is faster there and its phase margin at tt was 64.6 degrees against 65.8 in p1. The `ota1_ac` bench now holds a third copy in that state, and `pm_deg` is the worst of the three.
 4. The sample delay first copied the launch RC exactly (209 um of poly into 0.22 pF), which put the sample 91 to 93 ns after the hard edge at tt with the first bridge. The shorter dead time moves the hard edge earlier, and at 93 to 95 ns the resistor went to 195 um.
 
+5. The `cfbsettle` bench first flipped only the prefilter sources, and the prefilter's own RC left i1 a move of 37 mV a period, a fifth of what the loop makes. With the input flipped by 0.8 V as well, so that the Cs and Cfb charges add (a move of 0.17 to 0.21 V), the part missing when p4 opened was 55% and 92.5% at ss_cold with 50% and 55% duty, and 9% and 27% at ss_hot: ota1 slewed, and the comparator saw almost nothing of the move at ss_cold. The loop model read the same (alpha 0.47 at ss_cold). ota1 now takes 20 uA from the bias block instead of 10 uA (two output units), which gave 2.8% and 2.4% at ss_cold and ss_hot with 55% duty; 15 uA gave 23.8% and 6.1%. The OTA benches (`ota1_ac`, `noise`, `offset`) now bias each ota1 from a bias block instead of an ideal 10 uA, so that they see each corner's own current.
+6. With the constant-gm reference, 20 uA at tt became 33 to 36 uA at 85 C with low poly resistance, where ota1's DC gain fell to 58 to 60 dB and its phase margin to 59.9 degrees. The reference was replaced by one with a flat current (section 1.5, item 11), and ota1 now reads 69.0 to 88.3 dB and 64.2 to 66.4 degrees over the four corners and three crossings. With it the p4 transfer leaves 1.21% at ss_cold and 3.54% at ss_hot with 55% duty.
+
 ### 1.3 Integrators
 
 1. The in-band noise was 5.5 uVrms at tt, 76% of it the flicker of the NMOS sinks, because a folded cascode passes the sink current noise straight to the output. Degenerating every current source with poly units and enlarging the sinks brought the in-band part to 2.4 uVrms. At ss_hot the pair now gives 56% of the in-band noise and the sinks 33%.
@@ -64,6 +67,8 @@ The third run first trimmed the input from a power law through the last two runs
 11. At plus and minus 40 mA the current sweep stalled ngspice at ss_hot with reltol 1e-4: soft edges drive the node about 1.2 V past the rail into the body diodes and kick the gates past vddp. The sweep runs at reltol 1e-3 and then resets for the main run; its node crossings lie within 50 ps of a run with 20 ps steps.
 12. In the control language, `compose` read a list such as `40e-3 -2e-3` as a subtraction, so negative values need parentheses, and vectors made after a second `tran` belong to that run's plot, so results are carried in the const plot.
 
+13. The launch flip-flop and the two run flip-flops held their state through clocked feedback gates. When the simulator crossed lnch in one step with chgtol 1e-13, the slave's hold path fought the master through the slave's input gate and the pair kept its old decision (26 of 38 periods at ff_cold, trtol 20). Each latch now holds its node with a weak keeper (0.42/2 um in the bridge, 1/4 um in clkgen), which misses no period at trtol 10 and chgtol 1e-13 at ss_cold and ff_cold, and the clock generator has 250 transistors instead of 266. The launch-to-output delay is 3.88 ns against 3.91 ns.
+
 ### 1.5 Bias, clock generator and comparator
 
 1. The first ready flag rose while the supply ramp was still at 1.6 V, when the reference was at 58% of its final current. The current comparator trips near 30% of the final current and the core is headroom-limited below about 2.3 V. A 3.5 pF delay cap, charged by a quarter-size copy of the reference current, now holds rdy low for about 3 us after the trip.
@@ -76,6 +81,9 @@ The third run first trimmed the input from a power law through the last two runs
 8. The launch delay was first set by the 10 uA bias current charging a cap. The constant-gm current falls to 6.3 uA at ss_cold (high poly resistance and cold mobility), which stretched strb to lnch to 32 ns against 18 ns at ff_cold. A 140 kohm poly resistor into 0.22 pF now sets it, switched so that it draws no static current, and the spread is 20 to 23 ns from tt to ss_cold.
 9. The 20 pF local decoupling of the clock generator and the 1 nH supply lead rang near 1 GHz after every phase edge, which held about a third of the time points of a whole-driver run. A series resistor on that capacitor removed the ringing but left the logic without a stiff supply at those frequencies. The 20 pF now stays direct, and a 60 pF MIM with 7.5 ohm in series damps the tank (45 periods in 61 s against 76 s without it, at tt).
 10. The clock generator bench first counted two missing Cs and Cfb edges, from the periods that the clock stops in. Only falling clock edges with a rising edge after them are now taken for the p3 and p4 checks.
+
+11. The constant-gm reference gave 12.3 to 35.7 uA for a 20 uA output over the corners and crossings. A threshold-referenced source would not do much better here, because the kit's res_high_po has a positive temperature coefficient and a sheet spread of plus and minus 13.8%, and the crossings pair slow transistors with low resistance. The reference is now a bandgap-type core (a 1:8 pair of 5 V pnp devices and a poly string for Veb, cascoded pfets), whose voltage is flat within 0.5% from -20 to 85 C, so the current follows the poly alone: 17.5 to 23.3 uA at the seven conditions, -12.7% to +16.4% of tt. Its second string is 15% shorter than the first, because with equal strings the core stalled at a low current at ss_cold.
+12. The missing-clock detector runs on 1 uA mirrored from the reference. With the flat reference it fires 334 to 577 ns after the last edge, within the four periods (781 ns), but at ff_cold (362 ns) and at ff, 85 C, 3.0 V with low R and C (334 ns) it fires before two periods; the old reference gave 386 and 246 ns there. A 0.54 pF timing cap would centre it; it is recorded here, not changed.
 
 ## 2. CPU times
 
@@ -128,6 +136,24 @@ One whole-driver run at tt (idle, 1 us and 256 periods, extracted ota1 and sc1) 
 ### 2.4 CI
 
 `.ci/run` in a clean clone with an empty HOME took 40 min 6 s of wall time and 134 min 25 s of CPU on 8 cores, with three to five simulations of the make targets beside it. The spec check of the whole driver took 2330 s of that, set by the drive bench, whose four corners run in parallel with two or three whole-driver runs each (ss_cold needed three). The analog configurations of ota1 and sc1 took under a minute each, with DRC, LVS and extraction, and the planted faults 16 s and 5 s. That misses the 30 minutes aimed at on 8 cores, and on a machine with 2 cores the 134 CPU-minutes would take over an hour. The deadtime bench takes 14 to 16 s a corner, the other block benches of the rows a few seconds each and offset about 9 minutes of CPU for its 30 samples.
+
+### 2.6 CI
+
+`.ci/run` of fc70741 in a clean clone with an empty HOME took 24 min 45 s of wall time on 8 cores. The main configuration met every transistor row at the four corners, drive_load_power included (49.85 mW at ff_cold), agree read 0.59 to 0.91% of full scale, the model 81.8 dB at ss_hot, and both planted faults were caught; the ota1 configuration failed its own row at ss_hot (`signoff/pending`).
+
+### 2.5 Keeper flip-flops and looser tolerances
+
+With keepers in the flip-flops, the tolerances could be loosened again. The table below gives full 256-period runs at tt and 0.42 V, against a tight reference of the same circuit. The reference at trtol 1 stopped on a time step too small at a soft bridge edge, where the node is driven 1.5 to 1.8 V past vddp into a body diode, so trtol 2 serves as the reference (two runs with the input moved by 0.1 uV agreed within 0.001%). CPU times are user time with other simulations beside them (repeats varied by about 20%).
+
+| Circuit and settings | CPU (s) | points a period | gain | load power | efficiency (points) |
+|---|---|---|---|---|---|
+| clocked feedback, trtol 1, chgtol 1e-14 (reference) | 1587 | 1053 | 3.03338 | 50.725 mW | 84.772% |
+| clocked feedback, trtol 7, chgtol 1e-14, bypass, 2 ns | 606 | 388 | -0.067% | -0.134% | -0.125 |
+| keepers, trtol 2, chgtol 1e-14 (reference) | 1238 | 795 | 3.03341 | 50.725 mW | 84.704% |
+| keepers, trtol 10, chgtol 1e-13, bypass, 5 ns (kept) | 274 | 177 | 0.000% | +0.005% | -0.075 |
+| keepers, trtol 20, chgtol 1e-13, bypass, 5 ns | 171 | 102 | -0.130% | -0.253% | -0.069 |
+
+The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 58 periods; at trtol 20 the comparator latch itself flipped at the end of a strobe in one period at each. The whole-driver run is estimated at 4 min 34 s of CPU at tt, from this table and the extracted ota1 and sc1, against the 4 minutes of the budget; it was not measured alone on the machine. The phase edges of 0.1 to 0.2 ns (drivers sized for the 3 pF lines of the clock generator's bench, with about a tenth of that in the driver) set most of the remaining time points. `cpu_whole_driver` stays in `signoff/pending`.
 
 ## 3. Longer runs
 
