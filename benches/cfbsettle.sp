@@ -4,9 +4,9 @@
 * The first integrator runs from the clock generator's own phases with the
 * input alternating by 0.8 V and the prefilter sources by 2.7 V every period,
 * in the phase in which the Cs and Cfb charges add. The prefilter's own RC
-* leaves i1 a move of about 0.18 V a period, near the largest of the loop. settle_pct is the part of the move still missing when p4 opens,
-* where the comparator reads i1, against the value that i1 reaches just before
-* the next p4. drift_pct is the part that i1 still moves in the last 20 ns
+* leaves i1 a move of about 0.18 V a period, near the largest of the loop.
+* settle_pct is the part of the move still missing when p4 opens, where the
+* comparator reads i1, against the value that i1 reaches just before the next p4. drift_pct is the part that i1 still moves in the last 20 ns
 * before that p4, which shows that this value is settled. The last 8 ns of p4
 * are fitted by one exponential for the time constant tau_ns alone, because
 * the tail is slower than that exponential at the slow corner.

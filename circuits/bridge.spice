@@ -34,7 +34,7 @@ xckp   ck    ckb   vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5        a
 * Static master-slave pair, transparent while lnch is low, taking q on the lnch
 * rising edge. While run is low it is held reset (qa low, qba high), so the first
 * edge after run rises starts from outp low and outn high.
-* Each latch holds its node with a weak 1/4 um keeper instead of a clocked
+* Each latch holds its node with a weak 0.42/2 um keeper instead of a clocked
 * feedback gate, so an input gate that conducts at all overrides the stored
 * value. With clocked feedback the slave's hold path could fight the master
 * through the slave input gate, and the pair kept the old decision whenever the

@@ -22,11 +22,12 @@ import time
 import numpy as np
 
 import bench
+import coefficients
 import loop
 
 LEVELS = (-0.5, 0.0, 0.5)
-FULL_SCALE = 0.8
-GAIN = 3.0
+FULL_SCALE = bench.FULL_SCALE
+GAIN = coefficients.GAIN
 PERIODS = 256
 WINDOW = 128
 T_FROM = 26e-6
