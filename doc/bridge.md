@@ -2,9 +2,9 @@
 
 ## 1. Bridge
 
-The bridge (`circuits/bridge.spice`) takes the loop decision `q` into a static master-slave flip-flop on the rising edge of `lnch`, drives each half-bridge through a dead-time gate driver and switches the outputs between `vddp` and `vss`. When the stored decision is high, `outp` is driven to `vddp` and `outn` to `vss`. The flip-flop runs from `vdd` and the drivers and switches from `vddp`. Both supplies are assumed to be within a few hundred millivolts of each other, because the flip-flop outputs and `run` drive `vddp` gates without a level shifter.
+The bridge (`circuits/bridge.spice`) takes the loop decision `q` into a master-slave flip-flop on the rising edge of `lnch`, drives each half-bridge through a dead-time gate driver and switches the outputs between `vddp` and `vss`. When the stored decision is high, `outp` is driven to `vddp` and `outn` to `vss`. The flip-flop runs from `vdd` and the drivers and switches from `vddp`. Both supplies are assumed to be within a few hundred millivolts of each other, because the flip-flop outputs and `run` drive `vddp` gates without a level shifter.
 
-The flip-flop makes both polarities of the decision, so the `qb` port carries no load. While `run` is low the flip-flop is held reset (decision low), all four switches are off and both outputs are held at VDDP/2 by the hold divider. When `run` rises the bridge turns on at once from the reset state (`outp` low, `outn` high), and the first `lnch` edge after that takes `q`. `run` is expected to change away from the `lnch` rising edge.
+The flip-flop makes both polarities of the decision, so the `qb` port carries no load. Each of its latches holds its node with a weak 0.42/2 um keeper instead of a clocked feedback gate, so the input gate overrides the stored value as soon as it conducts. With clocked feedback the slave's hold path could fight the master through the slave's input gate, and in a whole-driver run with loose time-step tolerances the flip-flop kept its old decision when the `lnch` edge fell inside one time step. While `run` is low the flip-flop is held reset (decision low), all four switches are off and both outputs are held at VDDP/2 by the hold divider. When `run` rises the bridge turns on at once from the reset state (`outp` low, `outn` high), and the first `lnch` edge after that takes `q`. `run` is expected to change away from the `lnch` rising edge.
 
 Each first driver stage senses the gate of the opposite switch of its half-bridge. Turn-off goes through strong parallel devices. Turn-on goes through a short-channel series stack (2/0.5 um p for the high side, 1/0.5 um n against a 12 um p for the low side), which switches the next stage only after the other gate has passed the stage threshold, so a switch can never be commanded on while the other gate is still above (below) it. The dead time is that crossing plus the on-edge of the taper, whose last stage (32 um) sets it to about 2.2 ns at ff_cold, the fastest case. Short channels keep the spread over the corners to that of the taper, about 1.6 times, where long-channel stacks slowed 2.5 times.
 
@@ -82,4 +82,4 @@ The `deadtime` bench takes 14 to 16 s of CPU time on one thread per corner with 
 
 ## 5. Open items
 
-The shortest dead time leaves only 0.15 ns over the 2 ns row, at ff with high R and C, and the longest (3.9 ns at ss_hot) is the shortest found with this topology. The launch flip-flop has nodes of a few femtofarads, which the simulator steps over with loose truncation tolerances (design notes, section 2.2), so every whole-driver bench runs it at the simulator's defaults. The `run` falling case and the en-low hold are not part of a sign-off bench.
+The shortest dead time leaves only 0.15 ns over the 2 ns row, at ff with high R and C, and the longest (3.9 ns at ss_hot) is the shortest found with this topology. The whole-driver benches run at reltol 1e-3 and trtol 10, which the keeper flip-flops allow (design notes, section 2.5). The `run` falling case and the en-low hold are not part of a sign-off bench.

@@ -2,19 +2,19 @@
 
 ## 1. Bias
 
-`bias` is a constant-gm reference (K = 4) with a 17.3 kohm res_high_po resistor and a start-up device driven by a weak pull-up, which carries no current once the core runs. Three 4/4 um nfet sinks deliver 10 uA each at ib1, ib2 and ib3, 2% low at 0.6 V of compliance at ss, 3.0 V and -20 C. vcm and vcmi come from six 26.4 kohm units (20 uA) with 20 pF of MIM on each node, so their time constants are 0.79 us and 0.70 us. The ready flag rdy trips near 30% of the final current and then waits about 3 us on a 3.5 pF capacitor charged by a mirror of the reference.
+`bias` is a bandgap-type current reference. An nfet pair holds the emitter of one pnp_05v5 and the top of a 22.2 kohm resistor above eight more at one voltage, so each branch carries the Veb of the single pnp over a poly string (about 2 uA, falling with temperature) plus the current that the 57 mV Veb difference sets in the 22.2 kohm resistor (about 2.6 uA, rising). The string ratio makes the sum flat within 0.5% from -20 to 85 C, so the current follows the sheet resistance of the poly alone. Cascoded 32/8 um pfets mirror the core into a 4/4 um nfet diode, whose copies sink 20 uA at ib1 (ota1, two units) and 10 uA at ib2 (ota2) and ib3 (clkgen). The second string is 15% shorter than the first, because with equal strings the core could rest at a low current at ss_cold. A start-up device pulls the cascode gate until a quarter-unit detector sees the current, and then carries nothing. The ready flag rdy waits 3.5 to 5 us after that on a 3.5 pF capacitor charged by half a core pfet. vcm and vcmi come from six 26.4 kohm units (20 uA) with 20 pF of MIM on each node, so their time constants are 0.79 us and 0.70 us.
 
 ## 2. Clock generator
 
-`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 140 kohm and 0.22 pF RC that draws no static current. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously.
+`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 66 kohm and 0.22 pF RC that draws no static current, 9 ns after strb at tt. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously.
 
-The Cs and Cfb phases of sc1 come from a second pair with the same non-overlap logic and 8/16 um drivers for about 0.5 pF a line. p3 samples from the rise of the clock until a delay node, charged through 195 um of poly into 0.22 pF from the fall of the gated clock, passes its threshold about 23 ns after the clock falls. p4 follows after the non-overlap and ends with the rising clock edge, together with p2. The delay node is a copy of the launch delay, so the poly and MIM spread moves both alike and largely cancels in the distance from the bridge edge to the sample. The duty of the clock still moves that distance by plus or minus 10 ns at 45 and 55%.
+The Cs and Cfb phases of sc1 come from a second pair with the same non-overlap logic and 8/16 um drivers for about 0.5 pF a line. p3 samples from the rise of the clock until a delay node, charged through 86 um of poly into 0.22 pF from the fall of the gated clock, passes its threshold about 23 ns after the clock falls. p4 follows after the non-overlap and ends with the rising clock edge, together with p2. The delay node is a copy of the launch delay, so the poly and MIM spread moves both alike and largely cancels in the distance from the bridge edge to the sample. The duty of the clock still moves that distance by plus or minus 10 ns at 45 and 55%.
 
-The local supply carries 20 pF of direct decoupling and 60 pF with 7.5 ohm in series, which damps the tank of the 20 pF with a 1 nH supply lead.
+The local supply carries 20 pF of direct decoupling and 360 pF with 2.5 ohm in series, which damps the tank of the decoupling with a 1 nH supply lead. The modulator supply then stays below 2.5 ohm from 300 MHz up (6.3 ohm at 0.7 GHz with the 60 pF and 7.5 ohm damper first used), and a whole-driver run needs 13% fewer time points.
 
 ## 3. Comparator
 
-`ffcomp` sums x, i1, i2 and p on MIM capacitors of 367, 889, 2361 and 50 fF per side, with p crossed for its sign, through transmission gates with a settling time constant of 3 ns or less. A StrongARM comparator with an 8/1 um input pair is followed by inverters and a NOR latch. The reset of the summing capacitors in p1 is held off while strb is high and no decision has been made, so the decision is latched before the capacitors move (figure `reset_margin_ns`).
+`ffcomp` sums x, i1, i2 and p on MIM capacitors of 440, 889, 1667 and 40 fF per side, with p crossed for its sign, through transmission gates with a settling time constant of 3 ns or less. A StrongARM comparator with an 8/1 um input pair is followed by inverters and a NOR latch. The reset of the summing capacitors in p1 is held off while strb is high and no decision has been made, so the decision is latched before the capacitors move (figure `reset_margin_ns`).
 
 ## 4. Results
 
