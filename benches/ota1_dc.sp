@@ -11,7 +11,12 @@
 * The output common mode is held by its own loop: cmc follows the average of
 * the outputs, shifted by vcm - cmref after a first operating point, so that
 * the CMFB half of the tail matches the fixed half at vcm.
+*
+* ib comes from the bias block, as in the driver, so that the OTA runs at the
+* corner's own current. The block sits on the supply ahead of the sense
+* source, so idd_ua is the OTA's current alone.
 
+.include ../circuits/bias.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------
@@ -21,8 +26,6 @@
 vsup   vsups  0      {vdd}
 rsup   vsups  vdd    50m
 vsen   vdd    vddo   0
-* 20 uA, what the bias block sinks for ota1 at tt
-iib    ib     0      20u
 
 vcm    vcm    0      1.65
 
@@ -31,6 +34,15 @@ vinp   vinps  0      dc 1.65 ac 0.5
 rinp   vinps  vinpo  100
 vinn   vinns  0      dc 1.65 ac 0.5
 rinn   vinns  vinno  100
+
+* ----------------------------------------------------------------------------
+* Bias block
+* ----------------------------------------------------------------------------
+
+xbias  vdd    0      ibs    ib2    ib3    vcmb   vcmib  rdy    bias
+xlb2   ib2    ib2    vdd    vdd    sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlb3   ib3    ib3    vdd    vdd    sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+vib    ib     ibs    0
 
 * ----------------------------------------------------------------------------
 * Device and its loops
@@ -56,8 +68,10 @@ let shift = v(vcm) - v(cmref)
 alter vshift dc = shift
 op
 let idd_ua = i(vsen)*1e6
+let ib_ua = i(vib)*1e6
 let out_cm = (v(outp) + v(outn))/2
 echo "idd_ua = $&idd_ua"
+echo "ib_ua = $&ib_ua"
 echo "out_cm_v = $&out_cm"
 
 alter @vinn[acphase] = 180

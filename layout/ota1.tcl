@@ -273,25 +273,25 @@ proc channel {y0 nets} {
 load ota1 -silent
 
 # transistor units
-mos_cell ota1_pair   pfet 25 1 4
-mos_cell ota1_dummy  pfet 25 1 2
-mos_cell ota1_tail   pfet 12 2 8
-mos_cell ota1_ptop   pfet 12 2 6
-mos_cell ota1_pcas   pfet 15 1 4
-mos_cell ota1_pmir   pfet 8  2 2
-mos_cell ota1_pcbias pfet 4  4 1
-mos_cell ota1_sink   nfet 14 4 6
-mos_cell ota1_ncas   nfet 10 1 4
-mos_cell ota1_nbias  nfet 8  4 1
-mos_cell ota1_nbcas  nfet 2  4 1
+mos_cell ota1_pair   pfet 25  1 4
+mos_cell ota1_dummy  pfet 25  1 2
+mos_cell ota1_tail   pfet 12  2 8
+mos_cell ota1_ptop   pfet 12  2 6
+mos_cell ota1_pcas   pfet 15  1 4
+mos_cell ota1_pmir   pfet 8   2 2
+mos_cell ota1_pcbias pfet 5   4 1
+mos_cell ota1_sink   nfet 14  4 6
+mos_cell ota1_ncas   nfet 10  1 4
+mos_cell ota1_nbias  nfet 8   4 1
+mos_cell ota1_nbcas  nfet 2.3 4 1
 
 # poly resistors, 0.69 um wide, one cell per group of parallel units
-res_cell ota1_r15x12 30.7 12
-res_cell ota1_r15x9  30.7 9
-res_cell ota1_r15x4  30.7 4
-res_cell ota1_r21x21 43   21
-res_cell ota1_r21x3  43   3
-res_cell ota1_rflt   30   1
+res_cell ota1_r7x12   14.78 12
+res_cell ota1_r7x9    14.78 9
+res_cell ota1_r7x4    14.78 4
+res_cell ota1_r10x21  20.93 21
+res_cell ota1_r10x3   20.93 3
+res_cell ota1_rflt    30    1
 
 cap_cell ota1_cflt 31.47
 
@@ -412,16 +412,16 @@ set cy 20.0
 set x  1.0
 
 # xrb2, xrb4, xrb6: one unit each, to sb2, sb4 and sb6
-set cx [put_res ota1_r21x3 $x $cy]
-lassign [res_heads ota1_r21x3 $cx] hl hr
-lassign [res_units ota1_r21x3 $cy] y0 y1 y2
+set cx [put_res ota1_r10x3 $x $cy]
+lassign [res_heads ota1_r10x3 $cx] hl hr
+lassign [res_units ota1_r10x3 $cy] y0 y1 y2
 pin sb2 $hl $y0 [expr {$hl - 0.8}]
 pin sb4 $hl $y1 [expr {$hl + 0.8}]
 pin sb6 $hl $y2 [expr {$hl + 1.6}]
-res_column ota1_r21x3 $hr $cy
+res_column ota1_r10x3 $hr $cy
 pin vss $hr $y1 [expr {$hr - 0.8}]
-res_bulk ota1_r21x3 $cx $cy vss
-set x [expr {$cx + [res_half ota1_r21x3] + 2.5}]
+res_bulk ota1_r10x3 $cx $cy vss
+set x [expr {$cx + [res_half ota1_r10x3] + 2.5}]
 
 # xmb2 (vbn diode), xmb4 (vbcn diode), xmb6 (vbcp)
 set g [place_group "ABC" {A ota1_nbias B ota1_nbcas C ota1_nbias} [expr {$x + 1.5}] $cy]
@@ -469,12 +469,12 @@ set top [channel [expr {$cy + 18.5}] {vss sb2 sb4 sb6 vbn vbcn vbcp ib cmref vdd
 # Row 2: sinks xmn1 (A), xmn2 (B) with their degeneration
 # ----------------------------------------------------------------------------
 
-set hy [expr {[llength [res_units ota1_r21x21 0]] * 1.17 / 2.0 + 1.5}]
+set hy [expr {[llength [res_units ota1_r10x21 0]] * 1.17 / 2.0 + 1.5}]
 set cy [expr {$top + $hy}]
 
-set x [res_group ota1_r21x21 1.0 $cy vss sn1]
+set x [res_group ota1_r10x21 1.0 $cy vss sn1]
 set x [abba ota1_sink p [expr {$x + 4.0}] $cy sn1 sn2 fn fp vbn vss]
-res_group ota1_r21x21 [expr {$x + 4.0}] $cy sn2 vss
+res_group ota1_r10x21 [expr {$x + 4.0}] $cy sn2 vss
 
 set top [channel [expr {$cy + $hy}] {sn1 fn vss fp sn2 vbn}]
 
@@ -539,10 +539,10 @@ set top [channel [expr {$cy + $hy}] {inp inn fn tail fp}]
 # Row 5: tail halves xmt1 (A, cmref) and xmt2 (B, cmc)
 # ----------------------------------------------------------------------------
 
-set hy [expr {[llength [res_units ota1_r15x12 0]] * 1.17 / 2.0 + 1.8}]
+set hy [expr {[llength [res_units ota1_r7x12 0]] * 1.17 / 2.0 + 1.8}]
 set cy [expr {$top + $hy}]
 
-set x [res_group ota1_r15x12 1.0 $cy vdd st1]
+set x [res_group ota1_r7x12 1.0 $cy vdd st1]
 
 set g [place_group "ABBA" {A ota1_tail B ota1_tail} [expr {$x + 4.5}] $cy]
 set ua [dict get $g A]
@@ -561,7 +561,7 @@ foreach u $ub {gate_bar ota1_tail $u $cy b}
 bar cmref [gate_y ota1_tail $cy t] $ua [expr {$a1 - 1.5 * $p}]
 bar cmc   [gate_y ota1_tail $cy b] $ub [expr {$b0 - 1.5 * $p}]
 
-res_group ota1_r15x12 [expr {[dict get $g right] + 4.5}] $cy st2 vdd
+res_group ota1_r7x12 [expr {[dict get $g right] + 4.5}] $cy st2 vdd
 
 set top [channel [expr {$cy + $hy}] {vss vdd st1 st2 tail cmref cmc}]
 
@@ -583,9 +583,9 @@ set top [channel [expr {$cy + $hy}] {dn vdd dp outn vbcp outp}]
 set hy [expr {$dev(ota1_ptop,w) / 2.0 + 2.2}]
 set cy [expr {$top + $hy}]
 
-set x [res_group ota1_r15x9 1.0 $cy vdd sp1]
+set x [res_group ota1_r7x9 1.0 $cy vdd sp1]
 set x [abba ota1_ptop n [expr {$x + 4.5}] $cy sp1 sp2 dn dp cmref vdd]
-res_group ota1_r15x9 [expr {$x + 4.5}] $cy sp2 vdd
+res_group ota1_r7x9 [expr {$x + 4.5}] $cy sp2 vdd
 
 set top [channel [expr {$cy + $hy}] {sp1 vss sp2 dn vdd dp cmref}]
 
@@ -598,17 +598,17 @@ set cy [expr {$top + $hy}]
 set x 1.0
 
 # xrref, xrb1, xrb3, xrb5: vdd at the right heads
-set cx [put_res ota1_r15x4 $x $cy]
-lassign [res_heads ota1_r15x4 $cx] hl hr
-lassign [res_units ota1_r15x4 $cy] y0 y1 y2 y3
+set cx [put_res ota1_r7x4 $x $cy]
+lassign [res_heads ota1_r7x4 $cx] hl hr
+lassign [res_units ota1_r7x4 $cy] y0 y1 y2 y3
 pin sref $hl $y0 [expr {$hl - 0.8}]
 pin sb1  $hl $y1 [expr {$hl + 0.8}]
 pin sb3  $hl $y2 [expr {$hl + 1.6}]
 pin sb5  $hl $y3 [expr {$hl + 2.4}]
-res_column ota1_r15x4 $hr $cy
+res_column ota1_r7x4 $hr $cy
 pin vdd $hr $y1 [expr {$hr - 0.8}]
-res_bulk ota1_r15x4 $cx $cy vss
-set x [expr {$cx + [res_half ota1_r15x4] + 3.0}]
+res_bulk ota1_r7x4 $cx $cy vss
+set x [expr {$cx + [res_half ota1_r7x4] + 3.0}]
 
 set g [place_group "ABCE" {A ota1_pmir B ota1_pmir C ota1_pmir E ota1_pcbias} [expr {$x + 1.5}] $cy]
 lassign [dict get $g A] ca
