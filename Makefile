@@ -9,7 +9,8 @@ PYTHON  ?= python3
 .PHONY: all driver test pytest signoff sim coefficients pending layout \
         ota1 ota2 noise offset deadtime startup clkgen ffcomp idle drive \
         clock-stop en-release power-up edge-to-sample cfb-settle crossings \
-        volt-seconds benches
+        volt-seconds benches model-corners model-measures model-level \
+        model-ripple model-sweep error-budget
 
 all: driver
 
@@ -101,3 +102,17 @@ build/extracted/%.folded.spice: build/layout/%.gds layout/fold_fingers.py
 benches:
 	$(PYTHON) benches/gen/clkgen_bench.py
 	$(PYTHON) benches/gen/ffcomp_bench.py
+
+# loop model: block parameters of the four corners, then the model's runs
+model-corners:
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model-corners
+	$(PYTHON) model/corners.py build/model-corners --label "signoff sim signoff/calmloop.toml model (ota1 and sc1 extracted, other blocks schematic)"
+
+model-measures:
+	$(PYTHON) model/measures.py -j 2
+
+model-level model-ripple model-sweep:
+	$(PYTHON) model/longruns.py $(subst model-,,$@) -j 2
+
+error-budget:
+	$(PYTHON) model/budget.py -j 2

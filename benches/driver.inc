@@ -45,10 +45,18 @@ vsupp  supp   0      pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
 rsupp  supp   supp_r 50m
 lsupp  supp_r vddp   1n
 
+* sine or step on top of xdc, for the longer runs only: xamp is the
+* differential peak, xdelay, xdamp and xphase are those of a SIN source
+.param xamp   = 0
+.param xfreq  = 0
+.param xdelay = 0
+.param xdamp  = 0
+.param xphase = 0
+
 * audio input through 100 ohm per side
-vxp    xp     0      dc {vcmin + xdc/2}
+vxp    xp     0      dc {vcmin + xdc/2} sin({vcmin + xdc/2} {xamp/2} {xfreq} {xdelay} {xdamp} {xphase})
 rxp    xp     inp    100
-vxn    xn     0      dc {vcmin - xdc/2}
+vxn    xn     0      dc {vcmin - xdc/2} sin({vcmin - xdc/2} {-xamp/2} {xfreq} {xdelay} {xdamp} {xphase})
 rxn    xn     inn    100
 
 * clock 5.12 MHz, 1 ns edges, 50 ohm

@@ -131,22 +131,25 @@ xs2n    p2d   s2b   off2  vdd   vss   clkgen_nor2
 xdn2    off2  off2d vdd   vss   clkgen_rcdelay
 
 * Cs and Cfb phases
-* The delay node is a copy of the launch delay, charged from the fall of the
-* gated clock, so the two RC spreads cancel in the distance from the bridge
-* edge to the sampling instant. p3 samples until late rises, p4 transfers from
-* then to the clock rise, with the same non-overlap as p1 and p2.
-xgf     ckeb  runf  fclr  vdd   vss   clkgen_nand2
+* p3 samples until late rises, p4 transfers from then to the clock rise, with the
+* same non-overlap as p1 and p2. late rises a poly and MIM delay after the
+* sample ramp of the delay-locked loop fires, so the sampling instant holds a
+* fixed fraction of the period after lnch whatever the duty, plus a part that
+* follows the prefilter's RC. The reset pulse clears the delay node directly,
+* so p4 ends with the clock rise.
+xgf     fire  runf  fclr  vdd   vss   clkgen_nand2
 xmfp    nfr   fclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 86 um against the launch's 100 um
-xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=86
+* 158 um of 0.5 um poly against the launch's 100 um: the extra RC gives the
+* tau part of the sampling instant
+xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=158
 xmfr    nf    fclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfc    nf    pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcf     nf    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 xif1    nf    lateb vdd   vss   clkgen_inv
 xif2    lateb late  vdd   vss   clkgen_inv
-xgc3    ckeb  late  c3    vdd   vss   clkgen_nand2
 
 * p3 path
-xg3     c3    off4d n3    vdd   vss   clkgen_nand2
+xg3     lateb off4d n3    vdd   vss   clkgen_nand2
 xi3     n3    x3    vdd   vss   clkgen_inv
 xd3p    x3    p3    vdd   vss   clkgen_drvs
 xdl3    x3    x3d   vdd   vss   clkgen_rcdelay
@@ -155,7 +158,7 @@ xd3d    x3d   p3d   vdd   vss   clkgen_drvs
 xd3db   x3db  p3db  vdd   vss   clkgen_drvs
 
 * p4 path
-xg4     ckeb  late  off3d n4    vdd   vss   clkgen_nand3
+xg4     pulseb late  off3d n4   vdd   vss   clkgen_nand3
 xi4     n4    x4    vdd   vss   clkgen_inv
 xd4p    x4    p4    vdd   vss   clkgen_drvs
 xdl4    x4    x4d   vdd   vss   clkgen_rcdelay
@@ -183,6 +186,43 @@ xds     strbb strb  vdd   vss   clkgen_inv wn=4 wp=8
 * bias input
 * 10/2 diode: the bias block sinks 10 uA here
 xmib    ib    ib    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* delay-locked ramps
+* Both ramps are cleared by a pulse at every clock rise and charged by equal
+* copies of one control current. The lock ramp must reach its threshold one
+* pulse width before the next rise. The sample ramp's smaller cap crosses the
+* same threshold at the locked fraction of the period, with the same swing, so
+* the source's output resistance and the threshold cancel in the ratio.
+xgrp    ck    ckdlb pulseb vdd   vss   clkgen_nand2
+xirp    pulseb pulse vdd   vss   clkgen_inv wn=2 wp=4
+* 8/2: 0.8 of the ib diode at the preset, about 3.4 uA when locked
+xmrl    rlock ctl   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrs    rsamp ctl   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reset widths near the ratio of the caps, so both ramps discharge alike
+xmql    rlock pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqs    rsamp pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.4 pF, and 0.18 pF set for a fire about 89.6 ns after the clock rise at tt
+xcrl    rlock vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcrs    rsamp vss   sky130_fd_pr__cap_mim_m3_1 w=9.285 l=9.285
+xitl1   rlock lockb vdd   vss   clkgen_inv
+xitl2   lockb lockd vdd   vss   clkgen_inv
+xitl3   lockd early vdd   vss   clkgen_inv
+xits1   rsamp fireb vdd   vss   clkgen_inv
+xits2   fireb fire  vdd   vss   clkgen_inv
+
+* charge pump
+* early sources 1 uA into ctl from the threshold to the next reset and the
+* pulse sinks 1 uA, so in lock early is as long as the pulse.
+xmpu    pup   ib    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpus   ctl   early pup   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpm    pmir  ib    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpmd   pmir  pmir  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd    pdn   pmir  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpds   ctl   pulse pdn   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3.2 pF: a third to a half of a timing error is left after each period at tt
+xcctl   ctl   vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* preset to the input diode while the clock is absent, the fast end of the range
+xmpre   ctl   present ib  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * launch delay
 * The launch node charges through a poly resistor from the rise of the gated clock

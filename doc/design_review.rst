@@ -217,34 +217,45 @@ below. Each row names the run that covers it; the figures are in
      - Covered by
    * - One whole-driver run took 9 to 14 CPU-minutes against the 4 of the
        budget.
-     - Damped local decoupling in clkgen, device bypass, fingers of the
-       extracted ota1 folded into one device. The launch flip-flop needs the
-       simulator's default trtol and chgtol, which costs part of that back.
-     - CPU times in ``doc/design_notes.md``, section 2. Still over the
-       budget and listed in ``signoff/pending``.
-   * - drive_load_power missed at ff_cold (49.17 mW).
-     - The cause was numerical: the launch flip-flop was stepped over with
-       chgtol 1e-13. Default tolerances, and a trim run that takes the gain
-       of the last run.
-     - Row drive_load_power: 50.05 mW at ff_cold, 49.89 to 50.12 mW at tt
-       and ss_hot, but 45.43 mW at ss_cold, where the gain stepped by 5%
-       between trim runs: the loop falls into a limit cycle there at some
-       inputs. Still listed in ``signoff/pending``.
+     - Keeper flip-flops in the bridge launch and the clkgen run registers,
+       which let the harness run at trtol 10 and chgtol 1e-13 with device
+       bypass and a 5 ns ceiling; fingers of the extracted ota1 folded into
+       one device; 360 pF with 2.5 ohm damping the modulator supply against
+       its 1 nH lead.
+     - CPU times in ``doc/design_notes.md``, section 2, against a trtol 2
+       reference of the same circuit.
+   * - drive_load_power missed at ff_cold (49.17 mW), and at ss_cold
+       (45.43 mW) once the flip-flop ran at the default tolerances.
+     - Two causes. The launch flip-flop was stepped over with chgtol 1e-13
+       (keeper flip-flops). At ss_cold the plan's coefficients fell into a
+       limit cycle with the partly settled p4 transfer (new k1, k2, kp of
+       4, 5 and 0.6, a shorter launch delay and ota1 at 20 uA).
+     - Row drive_load_power at every corner (``.ci/run``); rows loop_k1,
+       loop_k2, loop_kp on the capacitors of the netlist.
    * - The en-release spread was 0.209 mW against 0.2 mW.
      - The power follows the number of bridge edges of the idle pattern,
        which depends on the state of the loop when en rises.
      - ``make en-release``: 4.931, 4.820 and 4.795 mW, a spread of
-       0.137 mW, with 59, 55 and 54 rising edges in the window.
+       0.137 mW, with 59, 55 and 54 rising edges in the window (circuit of
+       the first repairs, not repeated since).
    * - Power-up with en tied high was not run.
      - Bench powerup.
-     - ``make power-up`` at ss_cold and ff_cold.
+     - ``make power-up`` at ss_cold and ff_cold (circuit of the first
+       repairs, not repeated since).
    * - The crossings of the ranges were run as corners only.
      - ``crossings/crossings.toml`` holds fast and hot at low supply and the
        passives against the transistors; ss_cold comes from the main
-       configuration.
-     - ``make crossings``, recorded in ``doc/design_notes.md``.
-   * - The p4 transfer does not settle at the slow corner (15% at ss_cold).
-     - Cs moves with Cfb, so the gain ratio holds; the rest is a loop
-       coefficient for the model.
-     - Bench cfbsettle, ``make cfb-settle``; listed in ``signoff/pending``.
-
+       configuration. ota1 fell to 69 dB at the hot crossings once it ran
+       at 20 uA, and its degeneration was halved.
+     - ``make crossings``; ota1, noise and cfbsettle at the crossings in
+       ``doc/integrators.md``, the control blocks in ``doc/control.md``.
+   * - The p4 transfer does not settle at the slow corner (15% at ss_cold,
+       92.5% with a realistic 0.18 V move at 55% duty).
+     - ota1 at 20 uA from a flat reference, with a p4 window 12 ns longer.
+     - Bench cfbsettle, ``make cfb-settle``: 1.09% at ss_cold and 3.24% at
+       ss_hot with 55% duty.
+   * - The clock duty moves the Cs and Cfb sample by plus and minus 10 ns,
+       and the loop model reads 70 to 77 dB at 45% and 55% duty.
+     - Measure 3 of the timing plan, chosen on the loop model (design
+       notes, section 1.1).
+     - ``make measures``; row sndr.

@@ -476,31 +476,59 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+BLOCK_RUNS = {
+    "prefilter": ["r_prefilter_ohm", "c_prefilter_f"],
+    "ota1_ac": ["dc_gain_p2_db", "ugf_p2_mhz"],
+    "noise": ["inband_uvrms", "folded_uvrms", "cgate_pf"],
+    "deadtime": SWEEP_NAMES + ["ron_p_ohm", "ron_n_ohm"],
+    "integrator": INTEGRATOR_FIGURES,
+}
+
+
 def block_parameters(env):
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     (folder / ".spiceinit").write_text(SPICEINIT)
-    figures = {}
 
     caps = capacitor_set(pathlib.Path(netlist).read_text(),
                          pathlib.Path(header).read_text())
 
-    prefilter = run_deck(folder, "prefilter",
-                         deck_text("prefilter", PREFILTER_DECK, header, netlist),
-                         ["r_prefilter_ohm", "c_prefilter_f"])
-    ota = run_deck(folder, "ota1_ac", deck_text("ota1_ac", tree_deck("ota1_ac.sp"),
-                                                 header, netlist),
-                   ["dc_gain_p2_db", "ugf_p2_mhz"])
-    noise = run_deck(folder, "noise", deck_text("noise", tree_deck("noise.sp"),
-                                                 header, netlist),
-                     ["inband_uvrms", "folded_uvrms", "cgate_pf"])
-    bridge = run_deck(folder, "deadtime", deck_text("deadtime", tree_deck("deadtime.sp"),
-                                                     header, netlist),
-                      SWEEP_NAMES + ["ron_p_ohm", "ron_n_ohm"])
-    integrator = run_deck(folder, "integrator",
-                          deck_text("integrator", integrator_deck(), header, netlist,
-                                    parents=("integ1.spice",)),
-                          INTEGRATOR_FIGURES)
+    bodies = {
+        "prefilter": (PREFILTER_DECK, ()),
+        "ota1_ac": (tree_deck("ota1_ac.sp"), ()),
+        "noise": (tree_deck("noise.sp"), ()),
+        "deadtime": (tree_deck("deadtime.sp"), ()),
+        "integrator": (integrator_deck(), ("integ1.spice",)),
+    }
+    runs = {}
+    for name, figures in BLOCK_RUNS.items():
+        body, parents = bodies[name]
+        runs[name] = run_deck(folder, name,
+                              deck_text(name, body, header, netlist, parents=parents),
+                              figures)
+    return assemble(float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), caps, runs)
+
+
+def recorded_parameters(folder, vdd, temp):
+    """Parameters of a finished run folder of this bench, read back from its
+    block logs, corner header and cell netlist."""
+    folder = pathlib.Path(folder)
+    caps = capacitor_set((folder / "cells.spice").read_text(),
+                         (folder / "header.spice").read_text())
+    runs = {}
+    for name, figures in BLOCK_RUNS.items():
+        log = folder / ("model_%s.log" % name)
+        text = log.read_text()
+        check_log(text, name)
+        runs[name] = parse_figures(text, figures, name)
+    return assemble(vdd, temp, caps, runs)
+
+
+def assemble(vdd, temp, caps, runs):
+    """Loop parameters and block figures from the block runs."""
+    prefilter, ota, noise = runs["prefilter"], runs["ota1_ac"], runs["noise"]
+    bridge, integrator = runs["deadtime"], runs["integrator"]
+    figures = {}
 
     def mean(name):
         return 0.5 * (integrator[name % 0] + integrator[name % 1])
@@ -517,7 +545,7 @@ def block_parameters(env):
     if not 0 < moves[0] < moves[1]:
         raise BenchError("integrator: p4 moves %g and %g V not in rising order" % moves)
     params = loop.Parameters(
-        vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
+        vdd=vdd, temp=temp,
         ota1_gain=10 ** (ota["dc_gain_p2_db"] / 20), ota1_cin=noise["cgate_pf"] * 1e-12,
         # an overshoot of the transfer counts as settled
         settle_moves=moves, settle_missing=tuple(max(0.0, x) for x in missing),

@@ -29,7 +29,8 @@ ground, the shared C and the load across). The
 bridge edge of each side falls at the VDD/2 crossing that the load current
 of that side gives, from the bridge's own current sweep. The linear
 network is integrated exactly between events, and an edge inside the
-launch window is placed to 1 ps.
+launch window is placed to 1 ps. A record may add a random error of its own
+rms to every edge time, drawn for each side from a stream of its own seed.
 
 deadtime_residual_dbc is the in-band noise and distortion that the
 current-dependent edges add at the load: the mean, over the records, of the
@@ -327,7 +328,7 @@ class Records:
     """One row per record: tone, ripple and edge model."""
 
     def __init__(self, tone_bins, amplitude, points, ripple=None, ripple_hz=217.0,
-                 fixed_edges=None, seeds=None, warmup=2048, dc=None):
+                 fixed_edges=None, seeds=None, warmup=2048, dc=None, edge_jitter=None):
         self.tone_bins = np.asarray(tone_bins, dtype=int)
         count = self.tone_bins.size
         self.amplitude = np.broadcast_to(np.asarray(amplitude, dtype=float), (count,)).copy()
@@ -337,13 +338,18 @@ class Records:
         self.warmup = int(warmup)
         self.ripple = (np.zeros(count) if ripple is None
                        else np.broadcast_to(np.asarray(ripple, float), (count,)).copy())
-        self.ripple_hz = float(ripple_hz)
+        self.ripple_hz = np.broadcast_to(np.asarray(ripple_hz, float), (count,)).copy()
         self.fixed_edges = (np.zeros(count, bool) if fixed_edges is None
                             else np.broadcast_to(np.asarray(fixed_edges, bool), (count,)).copy())
         self.seeds = (np.arange(count) + 1 if seeds is None
                       else np.broadcast_to(np.asarray(seeds, int), (count,)).copy())
+        self.edge_jitter = (np.zeros(count) if edge_jitter is None
+                            else np.broadcast_to(np.asarray(edge_jitter, float),
+                                                 (count,)).copy())
         if self.points < 64 or self.warmup < 0:
             raise ValueError("need at least 64 points and a warm-up of 0 or more")
+        if np.any(self.edge_jitter < 0) or np.any(self.edge_jitter > 2e-9):
+            raise ValueError("edge jitter must lie in 0 to 2 ns rms")
 
     @property
     def count(self):
@@ -383,6 +389,14 @@ def simulate(params, records, keep_states=False):
     for row, seed in enumerate(records.seeds):
         noise[row] = np.random.default_rng(int(seed)).standard_normal(total)
     noise *= sigma_u
+
+    # edge timing error of each side, a stream of its own per record
+    jitter = None
+    if np.any(records.edge_jitter > 0):
+        jitter = np.empty((count, total, 2))
+        for row, seed in enumerate(records.seeds):
+            jitter[row] = np.random.default_rng([int(seed), 1]).standard_normal((total, 2))
+        jitter *= records.edge_jitter[:, None, None]
 
     # state: filter at VDD/2, no current, bridge low on outp
     state = np.zeros((count, 7))
@@ -449,6 +463,8 @@ def simulate(params, records, keep_states=False):
         delay_p = np.where(records.fixed_edges, mean_edge, delay_p)
         delay_n = np.where(records.fixed_edges, mean_edge, delay_n)
         times = p.t_launch + np.stack([delay_p, delay_n], axis=1)
+        if jitter is not None:
+            times = times + jitter[:, n]
         new_high = side_high.copy()
         new_high[rising] = (1.0, 0.0)
         new_high[falling] = (0.0, 1.0)

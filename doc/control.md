@@ -8,7 +8,34 @@
 
 `clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 66 kohm and 0.22 pF RC that draws no static current, 9 ns after strb at tt. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously.
 
-The Cs and Cfb phases of sc1 come from a second pair with the same non-overlap logic and 8/16 um drivers for about 0.5 pF a line. p3 samples from the rise of the clock until a delay node, charged through 86 um of poly into 0.22 pF from the fall of the gated clock, passes its threshold about 11 ns after the clock falls (8.3 to 15.0 ns over the corners). p4 follows after the non-overlap and ends with the rising clock edge, together with p2. The delay node is a copy of the launch delay, so the poly and MIM spread moves both alike and largely cancels in the distance from the bridge edge to the sample. The duty of the clock still moves that distance by plus or minus 10 ns at 45 and 55%.
+The Cs and Cfb phases of sc1 come from a second pair with the same non-overlap logic and 8/16 um drivers for about 0.5 pF a line. p3 samples from the end of p4 until the node late rises, and p4 follows after the non-overlap and ends with the next rising clock edge. late is set by a delay-locked loop, so the sampling instant (the fall of p3, where Cs and Cfb open) stands a fixed fraction of the period after lnch whatever the clock duty, plus a poly and MIM delay that follows the time constant tau of one prefilter side. The target is
+
+t_a - t_lnch = 0.445 T + 0.045 tau
+
+with T the clock period (195.3125 ns). It is the best instant that the loop model finds at tt, ss_hot, ss_cold and ff_cold, within 0.3 ns, that is 95.8, 98.5, 97.9 and 93.5 ns after lnch, and it is held within 0.5 ns at every duty from 45 to 55%.
+
+The loop runs from the buffered clock ck from start-up on, whether run is high or not. A pulse at every rising clock edge, about 3 ns long from ck and the complement of its RC-delayed copy, clears two ramp capacitors of 0.4 pF (lock ramp) and 0.18 pF (sample ramp), which two equal 8/2 um pfets then charge from one control node ctl. From the instant at which the lock ramp passes the threshold of an inverter until the next pulse, a 1 uA copy of ib charges ctl, and the pulse itself draws 1 uA from it. In lock the two charges are equal, so the lock ramp passes its threshold one pulse width before the next rising edge, and the falling edge of the clock takes no part. The sample ramp runs through the same swing to the threshold of an equal inverter with 0.45 of the capacitance, so it fires at that fraction of the lock ramp's time, and the threshold and the output resistance of the pfets cancel in the ratio. ctl sits on 3.2 pF, which leaves a third to a half of a timing error after each period at tt. While the missing-clock detector sees no clock, at start-up and after a stop, ctl is held at the gate of the ib diode, where the sample ramp first fires at 0.4 (ff_cold) to 0.7 (ss_hot) of its locked time. The loop then always approaches lock from the fast side, where its phase detector is proportional. Started from the slow side it would gain only one pulse width of charge a period.
+
+The output of the sample ramp (fire) charges the delay node through 158 um of 0.5 um poly into 0.22 pF, and late rises where the node passes an inverter threshold. The node is a longer copy of the launch delay, so the difference of the two follows the RC of the prefilter's own poly and MIM. The clock-rise pulse clears the node directly and holds p4 off, so p4 ends with the rising clock edge as before. The loop has 28 transistors and three MIM capacitors (3.8 pF in all), and the gate that held late off while the clock was high is gone.
+
+In the clkgen bench, sample_after_launch_d50_ns, _d45_ns and _d55_ns are the time from the rise of lnch to the fall of p3, averaged over the last four periods of each duty before the clock stop, and lock_periods counts the clock periods from the first edge until the firing of the sample ramp stays within 0.25 ns of its final value. The table below gives them from `signoff sim signoff/calmloop.toml clkgen --corner CORNER` on the schematic, with the target and the worst error of the three duties against it.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| sample_after_launch_d50_ns | 95.67 | 98.36 | 97.67 | 93.46 |
+| sample_after_launch_d45_ns | 95.53 | 98.38 | 97.64 | 93.37 |
+| sample_after_launch_d55_ns | 95.65 | 98.45 | 97.69 | 93.46 |
+| target, 0.445 T + 0.045 tau | 95.8 | 98.5 | 97.9 | 93.5 |
+| worst error (ns) | -0.27 | -0.23 | -0.27 | -0.14 |
+| lock_periods | 6 | 9 | 6 | 4 |
+| nonoverlap34_ns | 5.11 | 6.80 | 6.28 | 3.81 |
+| idd_ua | 617.6 | 551.2 | 537.9 | 695.5 |
+
+At the crossings the sample falls 94.32 to 94.45 ns after lnch at ff_hot_low, 94.54 to 94.62 ns at ss_low_rc and 96.88 to 97.16 ns at ff_high_rc, with lock in 5, 5 and 6 periods (`signoff sim crossings/crossings.toml clkgen`). The model bench, which runs the clock generator with the first integrator at 50% duty, then gives sndr_db at the load of 85.77, 85.97, 86.75 and 83.02 dB at tt, ss_hot, ss_cold and ff_cold, with deadtime_residual_dbc of -96.9, -96.8, -96.7 and -94.8. Its lnch carries 50 fF, more than the clkgen bench, so its sample stands 0.3 to 0.6 ns earlier after lnch (95.33, 98.00, 97.32 and 93.20 ns). With p4 no longer waiting for the clock fall, p4 lasts 73.7 ns at ss_cold and 70.6 ns at ss_hot at every duty, and the cfbsettle bench gives settle_pct of 0.62, 0.62 and 0.66% at ss_cold and 1.74, 1.74 and 2.03% at ss_hot at 45, 50 and 55% duty (1.09% and 3.24% at 55% before).
+
+The loop adds 44 uA at tt (24 to 67 uA over the corners) to idd_ua, about half of it through the two threshold inverters while the ramps cross them slowly. Threshold inverters 4 um long save 24 uA at tt, but their longer delay moves the sample by about 9 ns and needs the sample cap and the delay node set again, which was not done.
+
+After a clock stop the loop starts again from the preset, so the first periods after the restart sample early until it locks again.
 
 The local supply carries 20 pF of direct decoupling and 360 pF with 2.5 ohm in series, which damps the tank of the decoupling with a 1 nH supply lead. The modulator supply then stays below 2.5 ohm from 300 MHz up (6.3 ohm at 0.7 GHz with the 60 pF and 7.5 ohm damper first used), and a whole-driver run needs 13% fewer time points.
 
@@ -18,7 +45,7 @@ The local supply carries 20 pF of direct decoupling and 360 pF with 2.5 ohm in s
 
 ## 4. Results
 
-The figures below come from `signoff sim signoff/calmloop.toml BENCH --corner CORNER` and, for the crossings, `signoff sim crossings/crossings.toml BENCH --corner CORNER`, on the schematic of commit 197527b (bandgap-type reference, 66 kohm launch delay, 360 pF supply damper). The clkgen bench covers 50%, 45% and 55% clock duty and the clock stopped high and low in one run, and prints the worst of all. The crossings are ff, 85 C, 3.0 V with low R and C (ff_hot_low), ss, 85 C, 3.0 V with low R and C (ss_low_rc) and ff, -20 C, 3.6 V with high R and C (ff_high_rc).
+The figures below come from `signoff sim signoff/calmloop.toml BENCH --corner CORNER` and, for the crossings, `signoff sim crossings/crossings.toml BENCH --corner CORNER`, on the schematic of commit 197527b (bandgap-type reference, 66 kohm launch delay, 360 pF supply damper); the clkgen rows come from the same benches with the delay-locked sample. The clkgen bench covers 50%, 45% and 55% clock duty and the clock stopped high and low in one run, and prints the worst of all. The crossings are ff, 85 C, 3.0 V with low R and C (ff_hot_low), ss, 85 C, 3.0 V with low R and C (ss_low_rc) and ff, -20 C, 3.6 V with high R and C (ff_high_rc).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|
@@ -29,10 +56,11 @@ The figures below come from `signoff sim signoff/calmloop.toml BENCH --corner CO
 | clkgen nonoverlap_ns (p1, p2) | 5.54 | 7.33 | 6.68 | 4.18 | 4.97 | 5.30 | 6.13 |
 | clkgen nonoverlap34_ns (p3, p4) | 5.11 | 6.80 | 6.28 | 3.81 | 4.50 | 4.82 | 5.74 |
 | clkgen delay_ns | 4.31 | 5.99 | 5.29 | 3.14 | 3.75 | 4.06 | 4.81 |
-| clkgen sample_after_fall_min_ns | 11.14 | 15.01 | 13.42 | 8.33 | 9.69 | 10.06 | 12.94 |
-| clkgen strb_lnch_ns | 8.79 | 11.98 | 11.09 | 6.33 | 6.52 | 6.13 | 11.75 |
+| clkgen sample_after_launch_min_ns (locked) | 95.53 | 98.27 | 97.63 | 93.37 | 94.32 | 94.54 | 96.88 |
+| clkgen lock_periods | 6 | 9 | 6 | 4 | 5 | 5 | 6 |
+| clkgen strb_lnch_ns | 8.98 | 12.22 | 11.28 | 6.48 | 6.73 | 6.37 | 11.91 |
 | clkgen stop_detect_ns | 457 | 577 | 528 | 362 | 334 | 361 | 577 |
-| clkgen idd_ua | 574 | 523 | 514 | 628 | 519 | 509 | 655 |
+| clkgen idd_ua | 618 | 551 | 538 | 695 | 558 | 535 | 726 |
 | clkgen edges_missing | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ffcomp decide_ns (1 mV) | 1.51 | 2.08 | 1.72 | 1.15 | 1.78 | 2.08 | 1.15 |
 | ffcomp errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -45,7 +73,7 @@ settle_us reads 0 because the reference current is within 5% of its final value 
 
 The reference current for ota1 spreads from 17.5 uA (ss_hot, ff_high_rc) to 23.3 uA (ff_cold, ss_low_rc), -12.7% to +16.4% of tt, because the current follows the poly sheet resistance alone.
 
-The clock generator draws 509 to 655 uA, about 1.9 mW at tt against 0.4 mW in the power budget. Its bench loads each phase line with 3 pF, about ten times the switch gates of the driver, so the figure is high for the driver itself.
+The clock generator draws 535 to 726 uA, about 2.0 mW at tt against 0.4 mW in the power budget. Its bench loads each phase line with 3 pF, about ten times the switch gates of the driver, so the figure is high for the driver itself.
 
 The missing-clock detector runs from the bias current, so it fires 334 ns (ff_hot_low) to 577 ns (ss_hot) after the last edge, inside the four periods (781 ns) but before two periods at ff_cold and at ff_hot_low. A larger timing capacitor would centre the fast end and push the slow end past four periods.
 

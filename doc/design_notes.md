@@ -24,6 +24,14 @@ The third run first trimmed the input from a power law through the last two runs
 
 **One prefilter sample does not measure volt-seconds.** `model/volt_seconds.py` runs the behavioural loop with the bridge edge late by the dead time on the side that the load current holds (rising edges for current out of the bridge, falling edges for current into it). It takes SNDR at the load from the volt-seconds of each period. At -6 dBFS, 1 kHz and 5 ns of dead time, with the edge 30 ns into the period and the Cfb sample at 95 ns, the loop keeps 89.5 dB on its own samples, but the load gets 47.4 dB at tau = T and 50.4 dB at tau = 1.3 T. Moving the sample to the best single instant (0.62 T, 0.47 T after the edge) recovers only 69 to 75 dB over tau of 0.76 to 1.3 T. Feeding back the exact average of each period (boxcar) gives 82.3 dB with dead time against 81.0 dB without, so the dead-time loss disappears, but the coefficients were never searched for that feedback. The fix needs a feedback path that averages the bridge output over exactly one period. It is listed in `signoff/pending` as `volt_second_feedback`.
 
+**SNDR at the load: three recorded attempts on the sndr row.** The row asks for 85 dB at ss_hot at the load, at -6 dBFS and 1 kHz, from the loop model with block parameters.
+
+1. Cfb's own sampling edge. One prefilter sample a period weights an edge error by W(x), and the first cut sampled 65 ns after the hard edge (W = 1.13), which left 47 to 50 dB at the load. Cs and Cfb now sample on p3 until about 0.47 T after the hard edge. At ss_hot the sample fell 90.0 ns after the hard edge and the model gave 81.83 dB, with a dead-time residual of -83.7 dBc and 86.40 dB with fixed edges (`signoff sim signoff/calmloop.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2` at 5c9162a, ota1 and sc1 extracted).
+2. The shortest dead time (2.15 to 3.92 ns) and the sample placed from the measured edges. A sweep of the sample in 1 ns steps (`make model-measures`, block parameters of the run above in `tests/cases/model_corner_*.json`) put the best instant 93.0 ns after the hard edge at ss_hot, 3 ns after the one built: 86.24 dB there (-98.2 dBc), 86.06 and 84.60 dB at -1 and +1 ns, 83.98 and 82.18 dB at plus and minus 2 ns, 76.5 and 75.4 dB at plus and minus 6 ns. The row needs the sample within -1.5 and +0.8 ns of its best point. The best instant moves by 5.2 ns of launch-to-sample over the corners, and the clock duty alone moved the sample built by plus and minus 10 ns, which gave 70.1 and 74.4 dB at 45% and 55% duty at ss_hot (73.7 and 72.4 dB at tt).
+3. Measure 3, chosen on the model. (a) The sample at one fraction of T after lnch gave 86.27 dB at ss_hot at 0.5075 T but 84.50 dB with +1 ns of lock error, and 81.3 dB at tt and 78.4 dB at ff_cold; no single fraction serves every corner, because the best instant follows the prefilter's tau and the bridge's own delay. (b) Every bridge edge servoed to one delay gave 86.1 to 86.9 dB at ss_hot at 45 to 55% duty, but only with 0.2 ns rms per edge and under 0.1 ns of error correlated with the dead time (84.9 dB at 0.25 ns). A fit of the best instant over the four corners gave 86.9 ns + 0.045 tau after lnch, within 0.32 ns at every corner, and the model with that timing gave 85.95, 86.54, 87.01 and 82.98 dB at tt, ss_hot, ss_cold and ff_cold (84.90 dB at ss_hot with 1 ns early). That timing was built: a delay-locked ramp pair in clkgen fires a fixed fraction of T after each clock rise, whatever the duty, and a 158 um copy of the launch RC (poly into MIM, as the prefilter) adds the tau part. On the schematic the sample falls within 0.27 ns of that target at four corners and three duties and locks in 4 to 9 periods, and the model bench reads 85.97 dB at ss_hot (residual -96.8 dBc), 85.77 at tt, 86.75 at ss_cold and 83.02 at ff_cold. ff_cold stays at 83.0 dB even with fixed edges, because the quantization share of a 0.75 T prefilter decides there. It is not a row of the specification and is recorded as open.
+
+**The locked sample, first cut.** With a 9.5 um sample capacitor and 190 um of delay poly, the sample fell 102.8, 106.7 and 99.8 ns after lnch at tt, ss_hot and ff_cold against 95.8, 98.5 and 93.5 ns, and the corners spread 1.9 ns too wide. The poly is now 158 um and the sample capacitor a 9.285 um square. The phase detector is proportional only when the lock ramp fires early, and from the slow side the loop gains one pulse width of charge a period, which would take hundreds of periods. The control node is therefore preset to the fast end while the clock is absent, and lock takes 4 to 9 periods. The clkgen bench first checked p3 and p4 from the clock fall, which counted missing edges once p3 could end before the fall at 55% duty; the check is now anchored on consecutive rising edges. The two threshold inverters, driven by ramps of about 18 mV/ns, draw about 20 uA through each crossing; longer inverters would cut it but move the sample by about 9 ns, and are left for a later cut.
+
 ### 1.2 Sampling instant and charge transfer
 
 1. Cfb first got its own phases alone: it sampled on p3 until about 0.47 T after the hard bridge edge and moved its charge on p4, the rest of p2, while Cs kept p1 and p2. At ss_cold with 55% clock duty p4 is only 50 ns long, and a bench of the first integrator driven by the clock generator (`cfbsettle`) showed a fifth of Cfb's charge still missing when p4 opened, against a fully settled Cs. The driver's gain Cs/Cfb would then have moved with corner and duty. Cs now samples and transfers on the same p3 and p4, so the OTA settles only the difference of the two charges and the gain ratio holds whatever the settling.
@@ -50,6 +58,9 @@ The third run first trimmed the input from a power law through the last two runs
 11. With the new Cs and Cfb phases in the loop-gain bench, the extracted ota1 read a phase margin 360 degrees too high, because the unwrapped phase of the loop started a turn away at 1 Hz. The crossing phase is now brought into (-360, 0] before it becomes a margin, and the bench lines are shared by `ota1_ac` and `ota2_ac` in `benches/loopgain.inc`. A test of them with a known two-pole loop also showed that a missing break printed the search's start value of 1000 dB as the DC gain; a copy whose gain cannot be computed now reads -1.
 12. Magic extracts every finger as a transistor of its own, so the extracted ota1 had 206 transistors against 19, and an `idle` run took 10 min 7 s against 9 min 22 s. `layout/fold_fingers.py` folds the fingers that share gate, bulk, length and channel nets into one device with their widths, junction areas and perimeters summed per net, and `make layout` writes that netlist beside Magic's. The main configuration simulates it (`extracted`), and sign-off matches it against the schematic. The analog configurations of ota1 and sc1 keep Magic's own netlist.
 13. Ci1 of 225 units a side would have made the sc1 array 450 units larger. It is one 75.35 by 300 um plate a side (45.35 pF), since it sets only a loop coefficient. Its bottom plate adds 387 fF from i1 to ground against the 50 fF wire estimate, which slows the p4 settling at tt from 10.2 to 12.3 ns (`cfbsettle`, extracted sc1).
+14. ota1 was sized for 10 uA at ib and then fed 20 uA (section 1.2, item 5). Its poly degeneration dropped 0.30 and 0.41 V instead of 0.15 and 0.20 V, and the two cascode gate diodes (xmb4, xmb5) at twice their current moved the folding nodes from 0.6 to 1.0 V. ota1_ac read 69.0 dB at ff, 85 C, 3.0 V with low R and C and 69.8 dB at ss, 85 C, 3.0 V with low R and C, and the block bench of the ota1 configuration, fed a fixed 20 uA, read 52.6 dB at ss_hot. Every unit now has half its resistance (14.78 and 20.93 um, from the kit's head and body model, with the same counts), and the diodes are 2.3/4 and 5/4 um. ota1_ac reads 75.8 to 87.1 dB and 63.7 to 65.6 degrees over the four corners and the three crossings, extracted. The in-band noise rose by 0.1 to 0.2 uVrms (6.06 uVrms at ss_hot).
+15. Wider sinks (240 and 336 um) gained 2 and 3 dB at the hot crossings, but their capacitance at the folding node cost 2.5 to 3.5 degrees of phase margin in the sampling phase (59.3 degrees at ss_cold on the schematic), so they were not kept. The gain margin at the two hot crossings at 3.0 V is 0.8 dB.
+16. The block bench of the ota1 configuration now takes ib from a bias block, as the driver does (19.98, 17.48 and 23.25 uA at tt, ss_hot and ff_cold), and reads 80.0 dB at ss_hot. In a schematic operating point ota1 keeps 72 dB at 1.2 V of differential output at tt and ss_cold, but 51 dB at ss_hot and 45 dB at ff, 85 C, 3.0 V, where the p cascodes leave saturation. The swing run of the integrator document predates this sizing and has not been repeated.
 
 ### 1.4 Bridge and prefilter
 
@@ -84,6 +95,7 @@ The third run first trimmed the input from a power law through the last two runs
 
 11. The constant-gm reference gave 12.3 to 35.7 uA for a 20 uA output over the corners and crossings. A threshold-referenced source would not do much better here, because the kit's res_high_po has a positive temperature coefficient and a sheet spread of plus and minus 13.8%, and the crossings pair slow transistors with low resistance. The reference is now a bandgap-type core (a 1:8 pair of 5 V pnp devices and a poly string for Veb, cascoded pfets), whose voltage is flat within 0.5% from -20 to 85 C, so the current follows the poly alone: 17.5 to 23.3 uA at the seven conditions, -12.7% to +16.4% of tt. Its second string is 15% shorter than the first, because with equal strings the core stalled at a low current at ss_cold.
 12. The missing-clock detector runs on 1 uA mirrored from the reference. With the flat reference it fires 334 to 577 ns after the last edge, within the four periods (781 ns), but at ff_cold (362 ns) and at ff, 85 C, 3.0 V with low R and C (334 ns) it fires before two periods; the old reference gave 386 and 246 ns there. A 0.54 pF timing cap would centre it; it is recorded here, not changed.
+13. With the keeper flip-flops and trtol 10, a 45-period profile of the idle deck at tt still took 6.5 Newton iterations for each accepted time point, and 22% of the points were rejected for truncation error. Replacing the 1 nH lead of the modulator supply by a resistor cut the iterations by 16%: the lead against the 80 pF of damped decoupling peaked at 6.3 ohm near 0.7 GHz, and every phase edge rang it. The damper of the clock generator is now 360 pF with 2.5 ohm (three 100/1 um poly units in parallel), which holds the supply under 2.5 ohm from 300 MHz up and cuts the iterations by 13%. The 360 pF is a 424 um square of MIM, which may sit over the logic.
 
 ## 2. CPU times
 
@@ -137,10 +149,6 @@ One whole-driver run at tt (idle, 1 us and 256 periods, extracted ota1 and sc1) 
 
 `.ci/run` in a clean clone with an empty HOME took 40 min 6 s of wall time and 134 min 25 s of CPU on 8 cores, with three to five simulations of the make targets beside it. The spec check of the whole driver took 2330 s of that, set by the drive bench, whose four corners run in parallel with two or three whole-driver runs each (ss_cold needed three). The analog configurations of ota1 and sc1 took under a minute each, with DRC, LVS and extraction, and the planted faults 16 s and 5 s. That misses the 30 minutes aimed at on 8 cores, and on a machine with 2 cores the 134 CPU-minutes would take over an hour. The deadtime bench takes 14 to 16 s a corner, the other block benches of the rows a few seconds each and offset about 9 minutes of CPU for its 30 samples.
 
-### 2.6 CI
-
-`.ci/run` of fc70741 in a clean clone with an empty HOME took 24 min 45 s of wall time on 8 cores. The main configuration met every transistor row at the four corners, drive_load_power included (49.85 mW at ff_cold), agree read 0.59 to 0.91% of full scale, the model 81.8 dB at ss_hot, and both planted faults were caught; the ota1 configuration failed its own row at ss_hot (`signoff/pending`).
-
 ### 2.5 Keeper flip-flops and looser tolerances
 
 With keepers in the flip-flops, the tolerances could be loosened again. The table below gives full 256-period runs at tt and 0.42 V, against a tight reference of the same circuit. The reference at trtol 1 stopped on a time step too small at a soft bridge edge, where the node is driven 1.5 to 1.8 V past vddp into a body diode, so trtol 2 serves as the reference (two runs with the input moved by 0.1 uV agreed within 0.001%). CPU times are user time with other simulations beside them (repeats varied by about 20%).
@@ -154,6 +162,10 @@ With keepers in the flip-flops, the tolerances could be loosened again. The tabl
 | keepers, trtol 20, chgtol 1e-13, bypass, 5 ns | 171 | 102 | -0.130% | -0.253% | -0.069 |
 
 The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 58 periods; at trtol 20 the comparator latch itself flipped at the end of a strobe in one period at each. The whole-driver run is estimated at 4 min 34 s of CPU at tt, from this table and the extracted ota1 and sc1, against the 4 minutes of the budget; it was not measured alone on the machine. The phase edges of 0.1 to 0.2 ns (drivers sized for the 3 pF lines of the clock generator's bench, with about a tenth of that in the driver) set most of the remaining time points. `cpu_whole_driver` stays in `signoff/pending`.
+
+### 2.6 CI
+
+`.ci/run` of fc70741 in a clean clone with an empty HOME took 24 min 45 s of wall time on 8 cores. The main configuration met every transistor row at the four corners, drive_load_power included (49.85 mW at ff_cold), agree read 0.59 to 0.91% of full scale, the model 81.8 dB at ss_hot, and both planted faults were caught; the ota1 configuration failed its own row at ss_hot (`signoff/pending`).
 
 ## 3. Longer runs
 
