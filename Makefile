@@ -10,7 +10,8 @@ PYTHON  ?= python3
         ota1 ota2 noise offset deadtime startup clkgen ffcomp idle drive \
         clock-stop en-release power-up edge-to-sample cfb-settle crossings \
         volt-seconds benches model-corners model-measures model-level \
-        model-ripple model-sweep error-budget
+        model-ripple model-sweep error-budget datasheet datasheet-plots \
+        efficiency-sweep full-scale burst layout-png
 
 all: driver
 
@@ -116,3 +117,27 @@ model-level model-ripple model-sweep:
 
 error-budget:
 	$(PYTHON) model/budget.py -j 2
+
+# datasheet: tables from the last whole sign-off run, plots (matplotlib)
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/calmloop/report.json
+
+datasheet-plots:
+	signoff sim $(CONFIG) model --corner ss_hot --out build/datasheet/model
+	$(PYTHON) doc/plots.py spectrum build/datasheet/model/spec/model/ss_hot
+	$(PYTHON) doc/plots.py efficiency
+	$(PYTHON) doc/plots.py corners build/signoff/calmloop/report.json
+
+efficiency-sweep:
+	$(PYTHON) doc/plots.py efficiency-runs
+
+# full scale at 19 kHz and 1 kHz, and recovery from 1.2 of full scale
+full-scale:
+	signoff sim $(CONFIG) fs19k fs1k --corner ss_hot,ss_cold -j 2
+
+burst:
+	signoff sim $(CONFIG) burst --corner tt,ss_cold -j 2
+
+# pictures of the drawn blocks, with KLayout's Python module
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} doc/layout_png.py ota1 sc1

@@ -223,15 +223,18 @@ below. Each row names the run that covers it; the figures are in
        one device; 360 pF with 2.5 ohm damping the modulator supply against
        its 1 nH lead.
      - CPU times in ``doc/design_notes.md``, section 2, against a trtol 2
-       reference of the same circuit.
+       reference of the same circuit: 4 min 19 s alone at tt with the
+       locked sample, still over the budget and listed in
+       ``signoff/pending``.
    * - drive_load_power missed at ff_cold (49.17 mW), and at ss_cold
        (45.43 mW) once the flip-flop ran at the default tolerances.
      - Two causes. The launch flip-flop was stepped over with chgtol 1e-13
        (keeper flip-flops). At ss_cold the plan's coefficients fell into a
        limit cycle with the partly settled p4 transfer (new k1, k2, kp of
        4, 5 and 0.6, a shorter launch delay and ota1 at 20 uA).
-     - Row drive_load_power at every corner (``.ci/run``); rows loop_k1,
-       loop_k2, loop_kp on the capacitors of the netlist.
+     - Row drive_load_power at every corner (``.ci/run`` of ee1db6c:
+       49.67 to 50.19 mW); rows loop_k1, loop_k2, loop_kp on the
+       capacitors of the netlist.
    * - The en-release spread was 0.209 mW against 0.2 mW.
      - The power follows the number of bridge edges of the idle pattern,
        which depends on the state of the loop when en rises.
@@ -257,5 +260,10 @@ below. Each row names the run that covers it; the figures are in
    * - The clock duty moves the Cs and Cfb sample by plus and minus 10 ns,
        and the loop model reads 70 to 77 dB at 45% and 55% duty.
      - Measure 3 of the timing plan, chosen on the loop model (design
-       notes, section 1.1).
-     - ``make measures``; row sndr.
+       notes, section 1.1): a delay-locked ramp pair in clkgen times the
+       sample a fixed fraction of T after each clock rise, and a copy of
+       the launch RC adds a part that follows the prefilter's tau.
+     - ``make model-measures``; rows sndr (85.97 dB at ss_hot),
+       sample_duty_spread and sample_lock. In the whole driver the sample
+       falls 0.6 to 2.6 ns earlier than in the model bench's run, listed in
+       ``signoff/pending``.

@@ -16,33 +16,24 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-The table below gives each row of the specification and of the project's configurations, from a whole `signoff run` of each (make test, `.ci/run` in a clean clone, 40 min of wall time and 134 min of CPU on 8 cores), at tt, ss_hot, ss_cold and ff_cold. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic. "Range" is the least and greatest figure over the corners that the row names.
+Every configuration in `signoff/` ended SIGNOFF PASS in `.ci/run` of commit ee1db6c in a clean clone (30 min 25 s of wall time on 8 cores). ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The table below gives the main rows from that run; `doc/datasheet.md`, section 4, lists every row, generated from the same report.
 
-| Row | Bench | Limit | Range | Source | State |
-|---|---|---|---|---|---|
-| input-referred noise, 20 Hz to 20 kHz, ss_hot (estimate from `.noise` and kT/C) | noise | at most 12 uVrms | 5.95 uVrms | extracted ota1 | met |
-| SNDR at -6 dBFS, 1 kHz, model at ss_hot | model | at least 85 dB | not built | model | pending |
-| efficiency at 50 mW into 32 ohm | drive | at least 70% | 84.1 to 86.4% | schematic, extracted ota1 and sc1 | met |
-| ota1 DC gain in its network | ota1_ac | at least 66 dB | 83.3 to 89.7 dB | extracted ota1 and sc1 | met |
-| ota1 loop phase margin, worst of p1, start of p2 and p4 | ota1_ac | at least 60 deg | 64.4 to 67.0 deg | extracted ota1 and sc1 | met |
-| ota1 CMFB phase margin | ota1_ac | at least 45 deg | 92.9 to 93.8 deg | extracted ota1 and sc1 | met |
-| ota2 loop phase margin, worse phase | ota2_ac | at least 60 deg | 71.1 to 73.9 deg | schematic | met |
-| ota2 CMFB phase margin | ota2_ac | at least 45 deg | 83.6 to 84.4 deg | schematic | met |
-| gate dead time | deadtime | 2 to 12 ns | 2.15 to 3.91 ns | schematic | met |
-| idle supply power, tt | idle | at most 8 mW | 4.93 mW | schematic, extracted ota1 and sc1 | met |
-| closed-loop gain at the load, tt | drive | 2.85 to 3.15 V/V | 3.015 V/V | schematic, extracted ota1 and sc1 | met |
-| closed-loop gain at the load, every corner | drive | 2.85 to 3.15 V/V | 2.946 to 3.103 V/V | schematic, extracted ota1 and sc1 | met |
-| bias start-up after a 10 us ramp | startup | at most 20 us | 0 us (within 5% before the ramp ends) | schematic | met |
-| output offset, 3 sigma of 30 fixed-seed samples, tt | offset | -20 to 20 mV | -8.87 to 8.13 mV | extracted ota1 and sc1 | met |
-| DC agreement of model and transistors | agree | at most 2% of FS | not built | model and transistors | pending |
-| load power of the last drive run | drive | 49.5 to 50.5 mW | 49.89 to 50.12 mW at tt, ss_hot and ff_cold; 45.43 mW at ss_cold | schematic, extracted ota1 and sc1 | missed at ss_cold, pending |
-| Cs/Cfb of sc1 (`signoff/sc1.toml`, with DRC and LVS) | sc1_ratio | 2.805 to 2.862 | 2.831 | extracted sc1 | met |
-| DC gain of ota1 alone (`signoff/ota1.toml`, with DRC and LVS) | ota1_dc | at least 75 dB | 84.7 to 89.4 dB | extracted ota1 | met |
-| stretch: SNDR 90 dB, 217 Hz ripple rejection 70 dB, model | model | printed only | not built | model | - |
+| Row | Limit | Figure | Corners | Source |
+|---|---|---|---|---|
+| SNDR at -6 dBFS, 1 kHz, at the load | at least 85 dB at ss_hot | 85.97 dB | ss_hot | loop model |
+| input-referred noise, 20 Hz to 20 kHz (estimate from `.noise` and kT/C) | at most 12 uVrms | 6.06 uVrms | ss_hot | extracted ota1 |
+| closed-loop gain at the load | 2.85 to 3.15 V/V | 2.960 to 3.120 V/V (3.037 at tt) | all four | transistors |
+| load power of the drive bench | 49.5 to 50.5 mW | 49.67 to 50.19 mW | all four | transistors |
+| efficiency at 50 mW into 32 ohm | at least 70% | 81.1 to 84.2% | all four | transistors |
+| idle supply power | at most 8 mW | 6.09 mW | tt | transistors |
+| DC agreement of model and transistors | at most 2% of FS | 0.60 to 0.82% | all four | model and transistors |
+| gate dead time | 2 to 12 ns | 2.149 to 3.912 ns | all four | schematic |
+| ota1 DC gain, phase margin | at least 66 dB, 60 deg | 78.9 to 85.8 dB, 63.7 to 65.3 deg | all four | extracted ota1 and sc1 |
+| output offset, 3 sigma of 30 seeds | -20 to 20 mV | -6.41 to 7.37 mV | tt | extracted ota1 and sc1 |
+| spread of the Cs and Cfb sample over 45 to 55% duty | at most 0.5 ns | 0.06 to 0.19 ns | all four | schematic |
+| stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 85.97 dB, 88.0 to 96.7 dB | ss_hot, all four | loop model |
 
-In the same run ota1 and sc1 have zero DRC errors and an LVS match in their own configurations, and both planted faults are caught: a stronger low-side turn-on stage fails the dead-time row, and a pair unit drawn on the wrong side fails LVS. The load power misses at ss_cold: there the loop falls into a limit cycle of about 20 clock periods at some inputs, most likely because the shorter p4 transfer does not settle at the low bias current of that corner. It stays in `signoff/pending` with that finding.
-
-Other figures from the same run: Cs and Cfb sample 89.9 to 93.1 ns after the hard bridge edge (`edge_to_sample_ns`, aimed at 0.47 T = 91.8 ns at tt), the strobe-to-bridge delay is 18.9 to 33.6 ns and the filter common-mode excursion 3.1 to 5.7 mV in drive and 2.8 mV in idle. The longer runs are recorded in `doc/design_notes.md`, section 3: the clock-stop runs, the power-up with en tied high, the en-release sweep, both ends of the clock duty, the settling of the p4 transfer and the crossings of the ranges. One whole-driver run takes 10 min 39 s of CPU alone on this machine, against 4 minutes in the budget (listed in `signoff/pending`). The behavioural loop (`make coefficients`, model) gives 88.0 to 89.5 dB at -6 dBFS for prefilter time constants of 0.76 to 1.0 T and 75.9 dB at 1.3 T; the loop model with block parameters, the agreement bench and the dead-time residual at the load come next and are listed in `signoff/pending`.
+Both planted faults of the main configuration are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). Two items stay open in `signoff/pending`: one whole-driver run takes 4 min 19 s of CPU alone against 4 minutes, and in the whole driver the locked sample falls 0.6 to 2.6 ns earlier after the hard edge than in the model bench's own run, so the SNDR row holds on the model's timing but not yet with the driver's. The loop model puts ff_cold at 83.0 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
 
 ## Ports
 
@@ -51,7 +42,7 @@ The whole driver is the subcircuit `calmloop` in `circuits/calmloop.spice`.
 | Port | Direction | Function |
 |---|---|---|
 | inp, inn | input | audio input, common mode 1.65 V (1.4 to 1.9 V), full scale 0.8 V peak differential |
-| clk | input | 5.12 MHz clock, duty 45 to 55% |
+| clk | input | 5.12 MHz clock, duty 45 to 55%; only its rising edge sets the timing of the sample |
 | en | input | high runs the loop; low resets the integrators, turns all four bridge switches off and holds both outputs at VDD/2 |
 | outp, outn | output | bridge outputs to the external LC filter |
 | vdd | supply | modulator supply, 3.3 V |
@@ -70,7 +61,21 @@ The tests (the sign-off run over every corner, then the tests of the project's P
 
     make test
 
-`make layout` builds the GDS of ota1 and sc1 from their Magic scripts and the folded extracted netlists that the benches simulate; `make test` runs it first. `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner. The longer runs are `make clock-stop`, `make en-release`, `make power-up`, `make edge-to-sample`, `make cfb-settle`, `make crossings` and `make volt-seconds`; their results are recorded in `doc/design_notes.md`.
+`make layout` builds the GDS of ota1 and sc1 from their Magic scripts and the folded extracted netlists that the benches simulate; `make test` runs it first. `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
+
+The longer runs are make targets outside CI, and their results are recorded in `doc/design_notes.md`, section 3, and in the datasheet:
+
+| Target | Run |
+|---|---|
+| `clock-stop`, `en-release`, `power-up` | clock stopped high and low, en released after 1, 2 and 5 us, supplies ramped with en tied high |
+| `edge-to-sample`, `cfb-settle` | drive at 45% and 55% clock duty, settling of the p4 transfer |
+| `crossings` | each block's shortest bench at the crossings of the ranges |
+| `full-scale`, `burst` | full-scale sine at 19 kHz and 1 kHz, recovery from 1.2 of full scale |
+| `efficiency-sweep` | efficiency against output power at tt |
+| `model-corners`, `model-measures` | block parameters of the four corners for the loop model, and the sampling-instant and edge measures |
+| `model-level`, `model-ripple`, `model-sweep`, `error-budget` | SNDR against level, ripple rejection against frequency, the tau, duty and supply sweep, and `doc/error_budget.md` |
+| `datasheet`, `datasheet-plots` | the sign-off tables and plots of `doc/datasheet.md` from the last `signoff run` |
+| `volt-seconds`, `coefficients` | the behavioural loop's dead-time and coefficient checks |
 
 ## Tools
 
@@ -79,7 +84,7 @@ The project needs these tools, which it does not install itself:
 - `signoff`, the sign-off tool. It runs the benches at the corners of `signoff/calmloop.limits.toml` and holds every figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which `make test` prints.
 - ngspice 45 with the SKY130 kit (`sky130A`) under `$PDK_ROOT`.
 - Magic, with the kit's device generators, for the layouts.
-- Python 3 with numpy and pytest, which `.ci/run` installs with pip.
+- Python 3 with numpy and pytest, which `.ci/run` installs with pip, and matplotlib for `make datasheet-plots` only.
 
 ## Layout of the repository
 
@@ -89,7 +94,7 @@ The project needs these tools, which it does not install itself:
 | `layout/` | one Magic script per drawn block (ota1, sc1) and the script that folds the extracted fingers |
 | `crossings/` | configuration of the crossings of the ranges, run by `make crossings` and never by CI |
 | `benches/` | ngspice decks; `driver.inc` and `driver_meas.inc` are the whole-driver harness |
-| `model/` | behavioural loop, coefficients and capacitor ratios, dead-time check |
+| `model/` | loop model and its bench, agreement bench, measures, longer runs and error budget, behavioural loop and coefficients |
 | `signoff/` | sign-off configurations (the whole driver, and ota1 and sc1 with DRC and LVS), the locked limits and the pending list |
 | `tests/` | tests of the Python code and of the measurement lines; `tests/cases/` holds their input decks and `tests/faults/` the planted faults |
-| `doc/` | design review record and design notes |
+| `doc/` | datasheet with its generator and plots, block documents, loop model, error budget, design review record and design notes |

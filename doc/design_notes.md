@@ -97,6 +97,14 @@ The third run first trimmed the input from a power law through the last two runs
 12. The missing-clock detector runs on 1 uA mirrored from the reference. With the flat reference it fires 334 to 577 ns after the last edge, within the four periods (781 ns), but at ff_cold (362 ns) and at ff, 85 C, 3.0 V with low R and C (334 ns) it fires before two periods; the old reference gave 386 and 246 ns there. A 0.54 pF timing cap would centre it; it is recorded here, not changed.
 13. With the keeper flip-flops and trtol 10, a 45-period profile of the idle deck at tt still took 6.5 Newton iterations for each accepted time point, and 22% of the points were rejected for truncation error. Replacing the 1 nH lead of the modulator supply by a resistor cut the iterations by 16%: the lead against the 80 pF of damped decoupling peaked at 6.3 ohm near 0.7 GHz, and every phase edge rang it. The damper of the clock generator is now 360 pF with 2.5 ohm (three 100/1 um poly units in parallel), which holds the supply under 2.5 ohm from 300 MHz up and cuts the iterations by 13%. The 360 pF is a 424 um square of MIM, which may sit over the logic.
 
+### 1.6 Longer-run benches
+
+1. ngspice's SIN source holds VO + VA sin(phase) before its delay, so a 90 degree phase at 1 Hz made no step for the burst. A damping of 5e7/s now takes it from VO + VA to VO after the delay.
+2. signoff's check of `--at` names read only the first word after an equals sign, so `tburst` in `.param xdelay = {ten + tburst}` was not seen. The expression is written without spaces.
+3. A 1% band on the raw load never closed, because of the shaped noise at half scale (see section 3). The band applies to a 21-period centred mean.
+4. The datasheet generator rejected a valid report: signoff prints the worst value to 7 digits and the range to 5, so 2.83098 fell below the printed 2.831. The check allows 1e-4 of the range.
+5. The efficiency sweep stopped on a normal exit, because `signoff sim` exits 1 when the idle row misses, as it must at every level but zero. The script accepts status 0 or 1 and requires every run's figures.
+
 ## 2. CPU times
 
 Every ngspice run uses one thread. CPU times are user time on this machine (8 cores, AMD EPYC). "Alone" means no other simulation ran beside it; the others had four to seven beside them, which costs up to a third more.
@@ -161,11 +169,25 @@ With keepers in the flip-flops, the tolerances could be loosened again. The tabl
 | keepers, trtol 10, chgtol 1e-13, bypass, 5 ns (kept) | 274 | 177 | 0.000% | +0.005% | -0.075 |
 | keepers, trtol 20, chgtol 1e-13, bypass, 5 ns | 171 | 102 | -0.130% | -0.253% | -0.069 |
 
-The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 58 periods; at trtol 20 the comparator latch itself flipped at the end of a strobe in one period at each. The whole-driver run is estimated at 4 min 34 s of CPU at tt, from this table and the extracted ota1 and sc1, against the 4 minutes of the budget; it was not measured alone on the machine. The phase edges of 0.1 to 0.2 ns (drivers sized for the 3 pF lines of the clock generator's bench, with about a tenth of that in the driver) set most of the remaining time points. `cpu_whole_driver` stays in `signoff/pending`.
+The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 58 periods; at trtol 20 the comparator latch itself flipped at the end of a strobe in one period at each. The whole-driver run is estimated at 4 min 34 s of CPU at tt, from this table and the extracted ota1 and sc1, against the 4 minutes of the budget; it was not measured alone on the machine then (section 2.7 measures it). The phase edges of 0.1 to 0.2 ns (drivers sized for the 3 pF lines of the clock generator's bench, with about a tenth of that in the driver) set most of the remaining time points. `cpu_whole_driver` stays in `signoff/pending`.
 
 ### 2.6 CI
 
-`.ci/run` of fc70741 in a clean clone with an empty HOME took 24 min 45 s of wall time on 8 cores. The main configuration met every transistor row at the four corners, drive_load_power included (49.85 mW at ff_cold), agree read 0.59 to 0.91% of full scale, the model 81.8 dB at ss_hot, and both planted faults were caught; the ota1 configuration failed its own row at ss_hot (`signoff/pending`).
+`.ci/run` of fc70741 in a clean clone with an empty HOME took 24 min 45 s of wall time on 8 cores. The main configuration met every transistor row at the four corners, drive_load_power included (49.85 mW at ff_cold), agree read 0.59 to 0.91% of full scale, the model 81.8 dB at ss_hot, and both planted faults were caught; the ota1 configuration failed its own row at ss_hot.
+
+`.ci/run` of ee1db6c in a clean clone with an empty HOME took 30 min 25 s of wall time and 187 min of CPU (619% of one core), with two full-scale transistor runs of the longer runs beside it for its first 18 minutes. The spec check of the main configuration took 1587 s and its planted faults 166 s. Every configuration ended SIGNOFF PASS: all 22 rows of the main configuration met at the corners they name (sndr 85.97 dB at ss_hot on the model bench, agree 0.60 to 0.82% of full scale, drive_load_power 49.67 to 50.19 mW), ota1 and sc1 with zero DRC errors and an LVS match, and all three planted faults caught. The tables of `doc/datasheet.md`, section 4, are generated from its report.
+
+### 2.7 Whole-driver run alone
+
+One idle run at tt (`/usr/bin/time -v signoff sim signoff/calmloop.toml idle --corner tt`, nothing else running) took the CPU times below. The machine's single-thread speed falls when other cores are busy: the same 45-period profile took 43.1 s alone and 48.1 s with six simulations beside it, so only runs alone are compared.
+
+| Tree | CPU (s) |
+|---|---|
+| 5c9162a (keeper flip-flops, trtol 10, 60 pF damper) | 255.6 |
+| 81c120f (360 pF damper, ota1 at 20 uA), with one or two simulations beside it | 265.5 |
+| ee1db6c (delay-locked sample) | 258.6 |
+
+The 45-period profile of 81c120f needed 39 680 Newton iterations against 45 941 for 5c9162a, 14% fewer, and its CPU time fell by 12% in back-to-back runs. The locked sample added 5.8% of iterations and 16% of analysis time to the clock generator alone, because its two threshold inverters are driven by slow ramps. A 10 ns ceiling saved a further 2.5% of iterations, but moved the gain at 0.42 V by 0.07% and could not be checked on the efficiency at a fixed input, so it was not kept. One whole-driver run stays over the 4 minutes of the budget by 19 s, and `cpu_whole_driver` stays in `signoff/pending`. Schmitt-type thresholds on the two ramps are the next step.
 
 ## 3. Longer runs
 
@@ -199,7 +221,7 @@ The gate drive stays below the 0.6 V at which a switch passes 1 mA at the fastes
 
 The spread is 0.137 mW, so the check holds. The power follows the number of bridge edges, about 0.027 mW for each edge more in the window: at zero input the loop settles into an idle pattern that depends on its state when en rises, and the switching power of the bridge and its drivers follows that pattern. The first cut's spread of 0.209 mW (3.929, 3.936 and 3.726 mW) had the same cause; its runs did not count the edges.
 
-**Both ends of the clock duty** (`make edge-to-sample`, bench drive at ss_hot and ff_cold with 45% and 55% duty). The sample is timed from the falling clock edge, so the duty moves it, as the table below shows with the four corners at 50% from the CI run.
+**Both ends of the clock duty** (`make edge-to-sample`, bench drive at ss_hot and ff_cold with 45% and 55% duty). The table below comes from the tree before the locked sample, when the sample was timed from the falling clock edge, so the duty moved it. It has not been repeated with the locked sample; the clkgen bench now reads a spread of 0.06 to 0.19 ns over the three duties at the four corners (row sample_duty_spread). In the CI run of ee1db6c at 50% duty the drive bench reads edge_to_sample_ns of 87.99, 91.20, 91.03 and 88.76 ns at tt, ss_hot, ss_cold and ff_cold, 0.6 to 2.6 ns earlier than the model bench (`signoff/pending`, sample_timing_agreement).
 
 | Corner | duty | edge_to_sample_ns | gain_vv | p_load_mw |
 |---|---|---|---|---|
@@ -224,6 +246,12 @@ Against the W = 1 point of 0.47 T (91.8 ns), the corners at 50% lie within -1.9 
 | ss_cold, 55% duty | 52.1 | 18.3 | 26.5 |
 
 The transfer does not settle at ss_cold. The slow cases are those where the constant-gm bias current falls to 6.2 to 6.3 uA with high poly resistance (ss_cold, and ff with high R and C at 11.4%); with low R and C it is 0.2 to 0.3%. This stays listed in `signoff/pending` as `cfb_transfer_settling`.
+
+**Loop model: level, ripple and the tau, duty and supply sweep** (`make model-level`, `make model-ripple`, `make model-sweep`, block parameters of the model run at 5c9162a in `tests/cases/model_corner_*.json`, with the sample timed from the clock fall as built then). tt peaks at 88.5 dB at -3 dBFS with 92.4 dB of dynamic range; ss_hot peaks at 82.0 dB at -6 dBFS and falls to 72.2 dB at full scale as the dead-time error grows with the current (89.0 dB of dynamic range). 100 mV of ripple on VDDP from 100 Hz to 20 kHz is rejected by at least 78.1 dB (ff_cold, 217 Hz). The sweep of tau, duty and supply on the tt parameters gives 81.9 to 86.9 dB with fixed edges, below the 88.5 dB mean that the plan aimed at, and 66.9 to 77.5 dB at 45% and 55% duty with current-dependent edges, which the locked sample now removes (section 1.1). At a DC input the loop runs away at 1.1 of full scale at ss_hot and ss_cold (modulation index about 0.89) and holds up to 1.05 of full scale at every corner. These runs were not repeated with the locked sample.
+
+**Full scale and overload** (`make full-scale` and `make burst`, benches fs19k, fs1k and burst, tree of ee1db6c with the locked sample, ota1 and sc1 extracted). A 0.8 V peak sine of 18.96 kHz (270 clock periods) runs for two signal periods after en and the second is measured. At ss_hot i1 and i2 peak at 0.294 and 0.246 V, the longest bridge state is 25 periods and the load carries 2.297 V (THD over one period -40.5 dB, an upper bound, because each one-period harmonic bin is 19 kHz wide and lies above the band); at ss_cold 0.213 and 0.105 V, 16 periods, 2.283 V and -50.6 dB. A 64-period record of the loop model at ss_hot shows odd-order distortion at full scale (HD3 -52 dBc, HD5 -55 dBc), all above 20 kHz, and -76 dBc or less at half scale. Over a quarter period of a 1 kHz full-scale sine centred on its peak (1280 periods after 64 of warm-up) the loop holds 96% high states at the peak with runs of at most 28 periods, i1 and i2 at most 0.32 V, and a gain at the peak of 3.109 V/V at ss_hot and 3.093 V/V at ss_cold. After 20 us at 1.2 of full scale the input steps to half scale: at tt the load is within 1% after 16.0 us, the settling of the external filter alone, but at ss_cold i1 and i2 wind up to 1.87 and 2.86 V and hold the bridge high for 6 us after the step, and the load stays within 1% only from 23.6 us. The driver has no overload reset, so windup costs about 8 us at the slow cold corner; this is recorded as open. The 1% band applies to the mean over 21 periods centred on each period, because at half scale the load carries about 10 mV rms of shaped noise and idle tones (2.2% to 3.7% at the peaks).
+
+**Efficiency against output power** (`make efficiency-sweep`, idle bench at tt with DC inputs of 0.05 to 0.6 V, tree of ee1db6c). 0.42 V gives 50.8 mW at 82.7%, 0.6 V gives 87.2% and 0.05 V gives 10.9% (`doc/efficiency_tt.csv`, `doc/efficiency.png`).
 
 **Crossings** (`make crossings`). Each block's shortest bench ran once at ss_cold from the main configuration and at three crossings from `crossings/crossings.toml`: ff at 85 C and 3.0 V with low R and C, ss at 85 C and 3.0 V with low R and C, and ff at -20 C and 3.6 V with high R and C. No block stopped working and no row was missed there. The table below gives the main figures; the deadtime figures are in `doc/bridge.md` and the clock generator's in `doc/control.md`.
 

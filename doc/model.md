@@ -108,6 +108,8 @@ The run took 4 min 42 s of wall time and 9 min 7 s of CPU for the four corners, 
 
 At ss_hot, the corner of the row, the fixed-edge records reach 86.4 dB and the current-dependent edges take the load to 81.8 dB, so the dead-time residual (-83.7 dBc) decides the row there. The sample falls 90.0 ns after the hard edge, 3 ns before the best instant that the model finds (section 7.1). With the flat bias, ota1 settles the p4 transfer at ss_cold (alpha 0.996, where the model's first run read 0.47), so ss_cold reaches 87.2 dB with fixed edges and 85.1 dB at the load. At ff_cold the fixed-edge records give only 82.4 dB: with a prefilter of 0.75 T the quantization share itself misses 85 dB there, and the residual of -86.4 dBc takes the load to 80.9 dB. The timing measures are run on the model in section 7.
 
+With the Cs and Cfb sample locked to the clock period (tree of ee1db6c, `.ci/run` in a clean clone), the bench reads sndr_db of 85.77, 85.97, 86.75 and 83.02 dB at tt, ss_hot, ss_cold and ff_cold, deadtime_residual_dbc of -96.9, -96.8, -96.7 and -94.8 dBc, psrr_217_db of 90.9, 90.5, 96.7 and 88.0 dB, and edge_to_sample_ns of 90.60, 91.83, 92.06 and 89.40 ns. The drive bench of the same run reads 87.99, 91.20, 91.03 and 88.76 ns for the whole driver, so the model's sampling instant, taken from its own clock-generator run, is 0.6 to 2.6 ns later than the driver's. This is listed in `signoff/pending` as sample_timing_agreement.
+
 ## 5. Tests
 
 `tests/test_loop.py`, `tests/test_model_bench.py` and `tests/test_measures.py` hold the tests of the model, the bench and the longer runs, with their inputs in `tests/cases/model_*`. They are listed below.
