@@ -16,7 +16,7 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-Every configuration in `signoff/` ended SIGNOFF PASS in `.ci/run` of commit ee1db6c in a clean clone (30 min 25 s of wall time on 8 cores). ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The table below gives the main rows from that run; `doc/datasheet.md`, section 4, lists every row, generated from the same report.
+Every configuration in `signoff/` ended SIGNOFF PASS in `.ci/run` of commit ee1db6c in a clean clone (30 min 25 s of wall time on 8 cores with two longer runs beside it; 26 min 10 s alone for bde14ab, which changed only documents and make targets). ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The table below gives the main rows from that run; `doc/datasheet.md`, section 4, lists every row, generated from the same report.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|

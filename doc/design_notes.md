@@ -177,6 +177,8 @@ The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 5
 
 `.ci/run` of ee1db6c in a clean clone with an empty HOME took 30 min 25 s of wall time and 187 min of CPU (619% of one core), with two full-scale transistor runs of the longer runs beside it for its first 18 minutes. The spec check of the main configuration took 1587 s and its planted faults 166 s. Every configuration ended SIGNOFF PASS: all 22 rows of the main configuration met at the corners they name (sndr 85.97 dB at ss_hot on the model bench, agree 0.60 to 0.82% of full scale, drive_load_power 49.67 to 50.19 mW), ota1 and sc1 with zero DRC errors and an LVS match, and all three planted faults caught. The tables of `doc/datasheet.md`, section 4, are generated from its report.
 
+`.ci/run` of bde14ab (documents, pending list, make targets and bench entries changed since ee1db6c) in a clean clone with an empty HOME, with nothing else running, took 26 min 10 s of wall time and ended SIGNOFF PASS for every configuration, with the spec check of the main configuration at 1333 s and 102 tests passed.
+
 ### 2.7 Whole-driver run alone
 
 One idle run at tt (`/usr/bin/time -v signoff sim signoff/calmloop.toml idle --corner tt`, nothing else running) took the CPU times below. The machine's single-thread speed falls when other cores are busy: the same 45-period profile took 43.1 s alone and 48.1 s with six simulations beside it, so only runs alone are compared.
