@@ -11,7 +11,7 @@ PYTHON  ?= python3
         clock-stop en-release power-up edge-to-sample cfb-settle crossings \
         volt-seconds benches model-corners model-measures model-level \
         model-ripple model-sweep error-budget datasheet datasheet-plots \
-        efficiency-sweep full-scale burst layout-png
+        efficiency-sweep full-scale burst sine sampletime layout-png
 
 all: driver
 
@@ -56,6 +56,7 @@ coefficients:
 clock-stop:
 	signoff sim $(CONFIG) clockstop --corner ff_cold
 	signoff sim $(CONFIG) clockstop --corner ss_hot
+	signoff sim $(CONFIG) clockstop --corner ss_cold
 
 en-release:
 	signoff sim $(CONFIG) enrelease --corner tt
@@ -137,6 +138,15 @@ full-scale:
 
 burst:
 	signoff sim $(CONFIG) burst --corner tt,ss_cold -j 2
+
+# -6 dBFS sine of 5 kHz on the transistors and on the loop model, one record
+sine:
+	signoff sim $(CONFIG) sine --corner tt,ss_hot -j 2 --out build/sine
+	$(PYTHON) model/sine.py build/sine --corner tt,ss_hot
+
+# sample instant, lnch and hard edge period by period, as CI runs them
+sampletime:
+	signoff sim $(CONFIG) sampletime --corner tt,ss_cold,ff_cold -j 3
 
 # pictures of the drawn blocks, with KLayout's Python module
 layout-png: layout

@@ -28,6 +28,17 @@ foreach k 1 2 5
   echo "power_mw_en$k = $&p_mw"
   echo "cm_excursion_mv_en$k = $&cm_mv"
 
+  * start of the loop, which also waits for the lock flag
+  let v_mid = vsup_v/2
+  let t_run = -1
+  meas tran t_run when v(xdut.run)=$&v_mid rise=1 from=$&ten_s
+  if t_run gt ten_s
+    let run_ns = (t_run - ten_s)*1e9
+    echo "run_after_en_ns_en$k = $&run_ns"
+  else
+    echo "enrelease: run did not rise after en at $k us"
+  end
+
   * bridge edges in the window: the idle pattern sets the switching power
   let high  = v(outp) gt vsup_v/2
   let npts  = length(high)

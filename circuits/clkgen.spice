@@ -82,6 +82,37 @@ xi2     m     y     vdd   vss   clkgen_inv wn=8 wp=16 nf=2
 .ends clkgen_drvs
 
 * ----------------------------------------------------------------------------
+* Lock flag
+* ----------------------------------------------------------------------------
+
+* Switched-capacitor period counter. The bucket is held at vdd while the clock
+* is absent. In every low clock phase it shares its charge with a cup that the
+* ramp reset pulse has emptied, so it falls by the same ratio each period, and
+* lock rises where it passes an inverter threshold, after the 11th or 12th low
+* phase. The delay-locked sample needs up to 10 periods from its preset.
+.subckt clkgen_lock ck pulse present rdy ctl ib lock vdd vss
+* 1/0.5 presets, stronger than the hold
+xmpre   nb    present vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While rdy is low the bucket and ctl are preset too, because the clock can run
+* through the supply ramp and leave ctl far from lock at the slow end.
+xmprr   nb    rdy   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprc   ctl   rdy   ib    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.5 switches: the cup empties well within the 3 ns reset pulse and shares
+* in the low clock phase
+xmtr    ncup  ck    nb    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclr   ncup  pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.4 pF bucket, and a 24 fF cup that the switch junctions bring to about 7%
+* of it: the bucket keeps 0.933 of its charge a period at ss_hot, 0.937 at ff_cold
+xcb     nb    vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcc     ncup  vss   sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+* threshold at 0.455 to 0.47 of vdd over the corners
+xil     nb    lock  vdd   vss   clkgen_inv
+* 1/4 hold: past the threshold the bucket is pulled empty, so lock switches
+* cleanly and holds until the preset
+xmfb    nb    lock  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clkgen_lock
+
+* ----------------------------------------------------------------------------
 * Clock generator
 * ----------------------------------------------------------------------------
 
@@ -92,8 +123,9 @@ xi2     m     y     vdd   vss   clkgen_inv wn=8 wp=16 nf=2
 xick    clk   clkb  vdd   vss   clkgen_inv wn=2 wp=4
 xick2   clkb  ck    vdd   vss   clkgen_inv wn=2 wp=4
 
-* run register
-xgen    en    rdy   enrb  vdd   vss   clkgen_nand2
+* run register, held until the lock flag
+xlock   ck    pulse present rdy ctl ib lock vdd vss clkgen_lock
+xgen    en    rdy   lock  enrb  vdd   vss   clkgen_nand3
 xien    enrb  enr   vdd   vss   clkgen_inv
 xffr    enr   ck    clkb  absent present runs vdd vss clkgen_dff
 xffrf   runs  clkb  ck    absent present runf vdd vss clkgen_dff

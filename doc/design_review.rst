@@ -11,7 +11,10 @@ reading and by arithmetic with small behavioural loops. No circuit was
 simulated in the review. A second review of the plan, again by reading only,
 added case R2-1. A third reading of the plan, the first cut's circuits and the
 next work, hunting the same kinds of fault with small behavioural loops, added
-cases 8 to 13. Each finding below is fixed in the plan or in the circuits, and
+cases 8 to 13. A fourth reading ran held-out cases on the transistors of the
+landed driver (16 DC levels, a -6 dBFS sine with in-band harmonics, and a
+70-period timing run under ten solver settings) and added cases 14 to 16 and
+20. Each finding below is fixed in the plan or in the circuits, and
 each names the bench, printed figure or make target that covers it. Section 3
 keeps the repairs that the first cut's own runs called for.
 
@@ -200,6 +203,50 @@ The last column names the run that covers it and its state in this cut.
      - medium
      - Only measures on the dead-time residual count as attempts.
      - Recorded with the loop model (``signoff/pending``, ``sndr``).
+   * - 14
+     - With the whole-driver settings (reltol 1e-3, trtol 10, chgtol 1e-13,
+       bypass, 5 ns ceiling) the clock rise to Cfb's sample moves from
+       103.8 to 109.1 ns between periods at tt, against 107.37 ns in every
+       period with tight settings. The settings had been checked on
+       averaged gain and power only.
+     - high
+     - Settings are trusted only after a period-by-period check of the
+       sample, lnch and the hard edge against a tight reference (design
+       notes, section 2.8). No setting and no circuit variant tried holds
+       0.1 ns within the CPU of CI, so the harness is unchanged and the
+       miss is listed.
+     - Bench ``sampletime`` and row ``sample_spread`` (0.1 ns) at tt,
+       ss_cold and ff_cold, 5.98 to 9.22 ns, listed in ``signoff/pending``
+       with ``sample_timing_agreement``.
+   * - 15
+     - No transistor run with a signal had been compared with the loop
+       model on the same record, so the model's 86 dB was not yet a figure
+       of the transistors.
+     - high
+     - A -6 dBFS sine whose second and third harmonics fall in band runs
+       on the transistors and on the model with the same corner's block
+       parameters, and one script reduces both to per-period load means.
+     - ``make sine`` at tt and ss_hot (design notes, section 3).
+   * - 16
+     - The model's gain was 1.1 to 1.3% below the transistors' at every
+       corner (agree 0.60 to 0.82% of full scale, all one sign).
+     - medium
+     - Cfb's plates and switches take 4.116 pF a side from the prefilter at
+       tt against the 3.771 pF of Cfb, and late, because the switches
+       charge it with a time constant of about 5 ns. The model charges
+       that capacitance from a block run at the mean instant of the charge.
+     - Bench ``agree`` at every corner (row ``dc_agreement``), aimed at
+       0.25% of full scale.
+   * - 20
+     - After a clock stop, and after en or power-up, the loop ran from the
+       first edge while the delay-locked sample was still moving from its
+       preset at the fast end, sampling early.
+     - medium
+     - A lock flag from the clock generator holds the en-low state until
+       the sample has had the periods it needs to lock from its preset.
+     - Bench ``clkgen`` (run against lock), ``make clock-stop`` with a
+       restart at ss_cold and ff_cold, ``make power-up``,
+       ``make en-release``.
 
 3. Repairs after the first cut
 ==============================

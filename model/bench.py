@@ -314,6 +314,47 @@ def alternating(middle, large, small):
     return " ".join(points)
 
 
+# Supply, clock and enable, and the first integrator with its bias, clock
+# generator and loads, shared by the decks of the first integrator
+SUPPLY = """vsup   vsups  0     {vdd}
+rsup   vsups  vsupl 50m
+lsup   vsupl  vdd   1n
+vclk   clks   0     pulse(0 {vdd} 0.5n 1n 1n %(high)s %(period)s)
+rclk   clks   clk   50
+ven    ens    0     pwl(0 0 %(en)s 0 %(en1)s {vdd})
+ren    ens    en    50"""
+
+HARNESS = """vi2p   vi2ps  0     {vdd/2}
+ri2p   vi2ps  i2p   100
+vi2n   vi2ns  0     {vdd/2}
+ri2n   vi2ns  i2n   100
+xbias  vdd 0 ib1 ib2 ib3 vcm vcmi rdy bias
+xlb2   ib2    ib2   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xclk   clk en rdy ib3 vdd 0 p1 p1b p1d p1db p2 p2b p2d p2db p3 p3d p3db p4 p4d p4db
++      strb lnch run rst rstb clkgen
+xint1  inp inn pp pn i2p i2n i1p i1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b p2d p2db
++      p3 p3d p3db p4 p4d p4db rst rstb vdd 0 integ1
+cp1    p1     0     1.5p
+cp1b   p1b    0     1.5p
+cp1d   p1d    0     1.5p
+cp1db  p1db   0     1.5p
+cp2    p2     0     1.5p
+cp2b   p2b    0     1.5p
+cp2d   p2d    0     1.5p
+cp2db  p2db   0     1.5p
+cstrb  strb   0     150f
+clnch  lnch   0     50f
+xls1   i1p    vcmi  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xls2   i1n    vcmi  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xlc1   i1p    0     sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+xlc2   i1n    0     sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06"""
+
+
+def harness_values():
+    return {"high": "%.4fn" % (0.5 * PERIOD * 1e9 - 1), "period": "%.4fn" % (PERIOD * 1e9),
+            "en": "%.1fn" % (EN_AT * 1e9), "en1": "%.1fn" % (EN_AT * 1e9 + 1)}
+
+
 def integrator_deck():
     stop = EN_AT + (LAST + 1) * PERIOD
 
@@ -387,13 +428,7 @@ else
 end""" % (start, index, index, index, index, index))
 
     return """.option num_threads=1
-vsup   vsups  0     {vdd}
-rsup   vsups  vsupl 50m
-lsup   vsupl  vdd   1n
-vclk   clks   0     pulse(0 {vdd} 0.5n 1n 1n %(high)s %(period)s)
-rclk   clks   clk   50
-ven    ens    0     pwl(0 0 %(en)s 0 %(en1)s {vdd})
-ren    ens    en    50
+%(supply)s
 vinp   vinps  0     pwl(%(pwl_xp)s)
 rinp   vinps  inp   100
 vinn   vinns  0     pwl(%(pwl_xn)s)
@@ -404,30 +439,7 @@ vpn    vpns   0     pwl(%(pwl_n)s)
 rpn    vpns   pn    4.7k
 xcpp   pp     0     sky130_fd_pr__cap_mim_m3_1 w=72.3 l=72.3 mult=4 m=4
 xcpn   pn     0     sky130_fd_pr__cap_mim_m3_1 w=72.3 l=72.3 mult=4 m=4
-vi2p   vi2ps  0     {vdd/2}
-ri2p   vi2ps  i2p   100
-vi2n   vi2ns  0     {vdd/2}
-ri2n   vi2ns  i2n   100
-xbias  vdd 0 ib1 ib2 ib3 vcm vcmi rdy bias
-xlb2   ib2    ib2   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xclk   clk en rdy ib3 vdd 0 p1 p1b p1d p1db p2 p2b p2d p2db p3 p3d p3db p4 p4d p4db
-+      strb lnch run rst rstb clkgen
-xint1  inp inn pp pn i2p i2n i1p i1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b p2d p2db
-+      p3 p3d p3db p4 p4d p4db rst rstb vdd 0 integ1
-cp1    p1     0     1.5p
-cp1b   p1b    0     1.5p
-cp1d   p1d    0     1.5p
-cp1db  p1db   0     1.5p
-cp2    p2     0     1.5p
-cp2b   p2b    0     1.5p
-cp2d   p2d    0     1.5p
-cp2db  p2db   0     1.5p
-cstrb  strb   0     150f
-clnch  lnch   0     50f
-xls1   i1p    vcmi  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xls2   i1n    vcmi  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xlc1   i1p    0     sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
-xlc2   i1n    0     sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+%(harness)s
 .tran 0.2n %(stop)s 0 1n
 .save v(i1p) v(i1n) v(p2) v(p3) v(p4) v(clk) v(lnch) v(vdd)
 .control
@@ -445,14 +457,99 @@ if bad gt 0
 end
 .endc
 .end
-""" % {"high": "%.4fn" % (0.5 * PERIOD * 1e9 - 1), "period": "%.4fn" % (PERIOD * 1e9),
-       "en": "%.1fn" % (EN_AT * 1e9), "en1": "%.1fn" % (EN_AT * 1e9 + 1),
+""" % {"supply": SUPPLY % harness_values(), "harness": HARNESS,
        "pwl_p": alternating("vdd/2", -1.35, -0.3375),
        "pwl_n": alternating("vdd/2", 1.35, 0.3375),
        "pwl_xp": alternating("1.65", 0.4, 0.1),
        "pwl_xn": alternating("1.65", -0.4, -0.1),
        "stop": "%.4fn" % (stop * 1e9), "measures": "".join(measures),
        "timing": "".join(timing)}
+
+
+# One deck of the first integrator with its clock generator at 50% duty and
+# both inputs held: x at +0.4 V and the prefilter nodes, through zero-volt
+# sources, at Cs/Cfb times that. The charge that integ1 draws from the
+# prefilter nodes in a period, over their difference when p3 opens, is the
+# capacitance that each side charges (Cfb with the parasitics of its plate
+# and switches), and its first moment in time is the instant at which that
+# charge leaves the prefilter.
+FEEDBACK_X = 0.4
+FEEDBACK_PERIODS = (10, 11)
+
+
+def feedback_deck():
+    stop = EN_AT + (FEEDBACK_PERIODS[-1] + 2) * PERIOD
+    level = 0.5 * 51 / 18 * FEEDBACK_X
+    measures = []
+    for index, k in enumerate(FEEDBACK_PERIODS):
+        measures.append("""
+let t_clk = -1
+let t_next = -1
+let t_open = -1
+let q_draw = 0
+let qt_draw = 0
+let v_p = 0
+let v_n = 0
+meas tran t_clk when v(clk)=$&vhalf rise=1 td=%(td).6e
+if t_clk gt 0
+  let t_late = t_clk + 40e-9
+  meas tran t_next when v(clk)=$&vhalf rise=1 td=$&t_late
+  meas tran t_open when v(p3)=$&vhalf fall=1 td=$&t_late
+end
+if (t_clk lt 0) | (t_next lt t_clk) | (t_open lt t_clk) | (t_open gt t_next)
+  let bad = bad + 1
+else
+  let draw_t = (time - t_clk)*draw
+  meas tran q_draw integ draw from=$&t_clk to=$&t_next
+  meas tran qt_draw integ draw_t from=$&t_clk to=$&t_next
+  meas tran v_p find v(pp) at=$&t_open
+  meas tran v_n find v(pn) at=$&t_open
+  if (q_draw le 0) | (v_p - v_n lt 0.5)
+    let bad = bad + 1
+  else
+    let c_f = q_draw/(v_p - v_n)
+    let t_ns = qt_draw/q_draw*1e9
+    echo "cfb_load%(index)d_f = $&c_f"
+    echo "t_fb%(index)d_ns = $&t_ns"
+  end
+end""" % {"td": EN_AT + k * PERIOD - 20e-9, "index": index})
+
+    return """.option num_threads=1
+%(supply)s
+vinp   vinps  0     {1.65%(half_x)+.4f}
+rinp   vinps  inp   100
+vinn   vinns  0     {1.65%(minus_half_x)+.4f}
+rinn   vinns  inn   100
+vpp    vpps   0     {vdd/2%(level)+.4f}
+vqp    vpps   pp    0
+vpn    vpns   0     {vdd/2%(minus_level)+.4f}
+vqn    vpns   pn    0
+%(harness)s
+.tran 0.2n %(stop)s 0 1n
+.save v(pp) v(pn) v(p3) v(clk) v(vdd) i(vqp) i(vqn)
+.control
+set num_threads=1
+run
+let vdd_avg = -1
+meas tran vdd_avg avg v(vdd) from=1u to=2u
+let vhalf = vdd_avg/2
+let draw = i(vqp) - i(vqn)
+let bad = 0
+%(measures)s
+if bad gt 0
+  echo "feedback: $&bad measures failed"
+end
+.endc
+.end
+""" % {"supply": SUPPLY % harness_values(), "harness": HARNESS,
+       "half_x": 0.5 * FEEDBACK_X, "minus_half_x": -0.5 * FEEDBACK_X,
+       "level": level, "minus_level": -level,
+       "stop": "%.4fn" % (stop * 1e9), "measures": "".join(measures)}
+
+
+FEEDBACK_FIGURES = ["%s%d_%s" % (name, i, unit) for name, unit in (("cfb_load", "f"),
+                                                                    ("t_fb", "ns"))
+                    for i in range(len(FEEDBACK_PERIODS))]
 
 
 INTEGRATOR_FIGURES = (["move_large%d_v" % i for i in (0, 1)]
@@ -482,6 +579,7 @@ BLOCK_RUNS = {
     "noise": ["inband_uvrms", "folded_uvrms", "cgate_pf"],
     "deadtime": SWEEP_NAMES + ["ron_p_ohm", "ron_n_ohm"],
     "integrator": INTEGRATOR_FIGURES,
+    "feedback": FEEDBACK_FIGURES,
 }
 
 
@@ -499,6 +597,7 @@ def block_parameters(env):
         "noise": (tree_deck("noise.sp"), ()),
         "deadtime": (tree_deck("deadtime.sp"), ()),
         "integrator": (integrator_deck(), ("integ1.spice",)),
+        "feedback": (feedback_deck(), ("integ1.spice",)),
     }
     runs = {}
     for name, figures in BLOCK_RUNS.items():
@@ -527,11 +626,11 @@ def recorded_parameters(folder, vdd, temp):
 def assemble(vdd, temp, caps, runs):
     """Loop parameters and block figures from the block runs."""
     prefilter, ota, noise = runs["prefilter"], runs["ota1_ac"], runs["noise"]
-    bridge, integrator = runs["deadtime"], runs["integrator"]
+    bridge, integrator, feedback = runs["deadtime"], runs["integrator"], runs["feedback"]
     figures = {}
 
-    def mean(name):
-        return 0.5 * (integrator[name % 0] + integrator[name % 1])
+    def mean(name, run=integrator):
+        return 0.5 * (run[name % 0] + run[name % 1])
 
     for name, value in (("r_prefilter_ohm", prefilter["r_prefilter_ohm"]),
                         ("c_prefilter_f", prefilter["c_prefilter_f"]),
@@ -558,6 +657,7 @@ def assemble(vdd, temp, caps, runs):
         t_b=mean("t_b%d_ns") * 1e-9, t_p3=mean("t_p3%d_ns") * 1e-9,
         t_launch=mean("t_launch%d_ns") * 1e-9, t_p2=mean("t_p2%d_ns") * 1e-9,
         t_a=mean("t_a%d_ns") * 1e-9,
+        cfb_load=mean("cfb_load%d_f", feedback), t_fb=mean("t_fb%d_ns", feedback) * 1e-9,
         **caps)
     figures.update({
         "ota1_gain_db": ota["dc_gain_p2_db"],
@@ -566,6 +666,8 @@ def assemble(vdd, temp, caps, runs):
         "alpha_p4_small": 1.0 - params.settle_missing[0],
         "p4_move_mv": moves[1] * 1e3,
         "p4_move_small_mv": moves[0] * 1e3,
+        "cfb_load_pf": params.cfb_load * 1e12,
+        "t_fb_ns": params.t_fb * 1e9,
     })
     return params, figures
 

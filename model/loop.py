@@ -22,9 +22,10 @@ summing capacitors over their total, so the decision is the voltage of the
 comparator input over VDD.
 
 Everything after the comparator is continuous. Each half-bridge drives,
-through its on-resistance, its prefilter (R into Cpf, with Cfb joined during
-p3 from the charge of its last sample and the ffcomp Cp joined in p2 from
-its reset at vcm) and its external filter (L with its resistance, C to
+through its on-resistance, its prefilter (R into Cpf, with Cl, Cfb and the
+parasitics of its plate and switches, joined from the charge of its last
+sample at t_fb, the mean instant of its charge, until t_a, and the ffcomp
+Cp joined in p2 from its reset at vcm) and its external filter (L with its resistance, C to
 ground, the shared C and the load across). The
 bridge edge of each side falls at the VDD/2 crossing that the load current
 of that side gives, from the bridge's own current sweep. The linear
@@ -102,6 +103,9 @@ class Parameters:
             "vdd": 3.3, "temp": 27.0,
             # capacitors of sc1, sc2 and ffcomp, per side
             "cs": 10.2e-12, "cfb": 3.6e-12, "ci1": 45.35e-12, "cg": 54e-15,
+            # capacitance that each prefilter side charges in p3: Cfb with the
+            # parasitics of its plate and switches (None: Cfb alone)
+            "cfb_load": None,
             "cs2": 0.5e-12, "ci2": 3.0e-12,
             "cx": 367e-15, "c1": 889e-15, "c2": 2361e-15, "cp": 50e-15,
             "csum_extra": 20e-15,
@@ -119,6 +123,9 @@ class Parameters:
             # timing from the clock rise, in s
             "t_b": 2e-9, "t_p3": 10e-9, "t_launch": 12e-9, "t_p2": 109e-9,
             "t_a": 108e-9,
+            # mean instant of the charge that Cfb draws from the prefilter
+            # (None: the rise of p3)
+            "t_fb": None,
             # external filter
             "l_filter": 90e-6, "r_filter": 0.5, "c_ground": 80e-9,
             "c_across": 15e-9, "r_load": 32.0,
@@ -130,12 +137,16 @@ class Parameters:
         self.__dict__.update(defaults)
         if self.vddp is None:
             self.vddp = self.vdd
+        if self.cfb_load is None:
+            self.cfb_load = self.cfb
+        if self.t_fb is None:
+            self.t_fb = self.t_p3
         if self.edges is None:
             self.edges = {kind: np.full(SWEEP_MA.size, 4.0) for kind in EDGE_KINDS}
         self.check()
 
     def check(self):
-        positive = ("vdd", "cs", "cfb", "ci1", "cs2", "ci2", "cx", "c1", "c2", "cp",
+        positive = ("vdd", "cs", "cfb", "cfb_load", "ci1", "cs2", "ci2", "cx", "c1", "c2", "cp",
                     "ota1_gain", "r_prefilter", "c_prefilter", "l_filter",
                     "c_ground", "r_load")
         for name in positive:
@@ -144,6 +155,8 @@ class Parameters:
                 raise ValueError("%s must be positive and finite, got %r" % (name, value))
         if not 0 < self.t_b < self.t_p3 < self.t_launch:
             raise ValueError("need 0 < t_b < t_p3 < t_launch")
+        if not self.t_b < self.t_fb < self.t_a:
+            raise ValueError("the Cfb charge must leave the prefilter between t_b and t_a")
         if not self.t_launch + EDGE_SPAN <= min(self.t_p2, self.t_a) <= max(self.t_p2, self.t_a) < T:
             raise ValueError("the launch window must end before p2 and the Cfb sample, "
                              "and both must fall inside the period")
@@ -232,9 +245,15 @@ class Plant:
         self.ron = 0.5 * (params.ron_p + params.ron_n)
         self.matrices = {
             "open": self.network(params.c_prefilter),
-            "p3": self.network(params.c_prefilter + params.cfb),
+            "p3": self.network(params.c_prefilter + params.cfb_load),
         }
         self.steps = {}
+        # Cfb joining: each prefilter node moves by share (shorted - v)
+        share = params.cfb_load / (params.c_prefilter + params.cfb_load)
+        self.join_matrix = np.eye(7)
+        self.join_matrix[4, 4] = self.join_matrix[5, 5] = 1.0 - share
+        self.join_vector = np.zeros(7)
+        self.join_vector[4:6] = share
 
     def network(self, c_node):
         p = self.params
@@ -283,28 +302,66 @@ class Plant:
         phi_t, gamma_t = self.step(phase, h)
         return state @ phi_t + source @ gamma_t
 
+    def join(self, state, shorted):
+        """Cfb joins both prefilter nodes from its shorted voltage."""
+        return state @ self.join_matrix.T + shorted[:, None] * self.join_vector
+
 
 class LaunchWindow:
     """Exact response over [start, end] to one switching instant per side,
-    anywhere in [start, start + EDGE_SPAN], on a 1 ps grid."""
+    anywhere in [start, start + EDGE_SPAN], on a 1 ps grid.
 
-    def __init__(self, plant, phase, start, end):
-        a, b = plant.matrices[phase]
-        self.start, self.end = start, end
-        length = end - start
+    With join inside the window, Cfb joins the prefilter there (on the
+    grid): the network is open before the join and phase after it.
+    """
+
+    def __init__(self, plant, phase, start, end, join=None):
         count = int(round(EDGE_SPAN / EDGE_STEP)) + 1
-        self.phi_t, gamma = discretise(a, b, length)
-        self.phi_t = self.phi_t.T.copy()
-        self.gamma_t = gamma.T.copy()
-        # table[k] = Gamma(end - start - k step): response to a unit step at
-        # start + k step; Gamma(tau + h) = Gamma(h) + Phi(h) Gamma(tau)
-        phi_h, gamma_h = discretise(a, b, EDGE_STEP)
-        _, base = discretise(a, b, length - (count - 1) * EDGE_STEP)
+        self.start, self.end = start, end
+        self.join_k = None
+        if join is not None and start < join < end:
+            self.join_k = int(round((join - start) / EDGE_STEP))
+            join = start + self.join_k * EDGE_STEP
+        else:
+            join = end
+        after = plant.matrices[phase]
+        before = plant.matrices["open"] if self.join_k is not None else after
+
+        # whole window: open to the join, the join, phase to the end
+        phi_a, gamma_a = discretise(*before, join - start)
+        phi_b, gamma_b = discretise(*after, end - join)
+        joined = plant.join_matrix if self.join_k is not None else np.eye(7)
+        through = phi_b @ joined
+        self.phi_t = (through @ phi_a).T.copy()
+        self.gamma_t = (through @ gamma_a + gamma_b).T.copy()
+        self.shorted_t = phi_b @ plant.join_vector if self.join_k is not None else None
+
+        # table[k]: response at the end to a unit step at start + k step;
+        # Gamma(tau + h) = Gamma(h) + Phi(h) Gamma(tau) on each side of the join
         table = np.empty((count, 7, 2))
-        table[count - 1] = base
-        for k in range(count - 2, -1, -1):
-            table[k] = gamma_h + phi_h @ table[k + 1]
+        last_after = min(count, self.join_k if self.join_k is not None else count)
+        step_a = discretise(*before, EDGE_STEP)
+        step_b = discretise(*after, EDGE_STEP)
+        if last_after < count:
+            # steps at or after the join
+            table[count - 1] = discretise(*after, end - start - (count - 1) * EDGE_STEP)[1]
+            for k in range(count - 2, last_after - 1, -1):
+                table[k] = step_b[1] + step_b[0] @ table[k + 1]
+        if last_after > 0:
+            # steps before the join: open up to it, then through the join
+            k = last_after - 1
+            to_join = discretise(*before, join - start - k * EDGE_STEP)[1]
+            for k in range(last_after - 1, -1, -1):
+                if k < last_after - 1:
+                    to_join = step_a[1] + step_a[0] @ to_join
+                table[k] = through @ to_join + gamma_b
         self.table = table
+
+    def joined(self, shorted):
+        """Part of the end state that the shorted Cfb voltage brings in."""
+        if self.shorted_t is None:
+            return 0.0
+        return shorted[:, None] * self.shorted_t
 
     def index(self, times):
         k = np.rint((np.asarray(times) - self.start) / EDGE_STEP).astype(int)
@@ -373,7 +430,15 @@ def simulate(params, records, keep_states=False):
     k = p.coefficients()
     plant = Plant(p)
     events = sorted([(p.t_p2, "p2"), (p.t_a, "a")])
-    window = LaunchWindow(plant, "p3", p.t_launch, events[0][0])
+    end = events[0][0]
+    # Cfb joins before lnch, inside the launch window or after it
+    if p.t_fb <= p.t_launch:
+        window = LaunchWindow(plant, "p3", p.t_launch, end)
+    elif p.t_fb < end:
+        window = LaunchWindow(plant, "p3", p.t_launch, end, join=p.t_fb)
+    else:
+        window = LaunchWindow(plant, "open", p.t_launch, end)
+        events = sorted(events + [(p.t_fb, "join")])
     count = records.count
     total = records.points + records.warmup
     frequency = records.frequencies()
@@ -423,8 +488,7 @@ def simulate(params, records, keep_states=False):
         ron_extra = np.where(high > 0.5, ron_step, -ron_step)
         return high * vddp[:, None] - ron_extra * currents
 
-    fall_cfb = p.cfb / (p.c_prefilter + p.cfb)
-    share_cp = {"p3": p.cp / (p.c_prefilter + p.cfb + p.cp),
+    share_cp = {"p3": p.cp / (p.c_prefilter + p.cfb_load + p.cp),
                 "open": p.cp / (p.c_prefilter + p.cp)}
 
     for n in range(total):
@@ -442,15 +506,19 @@ def simulate(params, records, keep_states=False):
                     + k["koff"] * p.offset_x)
         new_bridge = np.where(decision >= 0, 1.0, -1.0)
 
-        # p3: Cfb joins the prefilter with the charge of its last sample
-        source = sources(side_high, vddp, state[:, 0:2])
-        state = plant.advance(state, source, "open", p.t_p3 - p.t_b)
+        # Cfb joins the prefilter with the charge of its last sample, shorted
         shorted = sample_held.mean(axis=1)
-        state[:, 4:6] += fall_cfb * (shorted[:, None] - state[:, 4:6])
+        if p.t_fb <= p.t_launch:
+            source = sources(side_high, vddp, state[:, 0:2])
+            state = plant.advance(state, source, "open", p.t_fb - p.t_b)
+            state = plant.join(state, shorted)
+            source = sources(side_high, vddp, state[:, 0:2])
+            state = plant.advance(state, source, "p3", p.t_launch - p.t_fb)
+        else:
+            source = sources(side_high, vddp, state[:, 0:2])
+            state = plant.advance(state, source, "open", p.t_launch - p.t_b)
 
         # launch: each side switches at the crossing its load current gives
-        source = sources(side_high, vddp, state[:, 0:2])
-        state = plant.advance(state, source, "p3", p.t_launch - p.t_p3)
         currents = state[:, 0:2]
         rising = new_bridge > bridge
         falling = new_bridge < bridge
@@ -470,17 +538,20 @@ def simulate(params, records, keep_states=False):
         new_high[falling] = (0.0, 1.0)
         before = sources(side_high, vddp, currents)
         after = sources(new_high, vddp, currents)
-        state = window.advance(state, before, after, times)
+        state = window.advance(state, before, after, times) + window.joined(shorted)
         side_high = new_high
         bridge = new_bridge
 
-        now, phase = events[0][0], "p3"
+        now, phase = end, ("p3" if p.t_fb < end else "open")
         for time, event in events:
             if time > now:
                 source = sources(side_high, vddp, state[:, 0:2])
                 state = plant.advance(state, source, phase, time - now)
                 now = time
-            if event == "p2":
+            if event == "join":
+                state = plant.join(state, shorted)
+                phase = "p3"
+            elif event == "p2":
                 # the ffcomp Cp joins from its reset at vcm
                 state[:, 4:6] += share_cp[phase] * (vcm - state[:, 4:6])
             else:

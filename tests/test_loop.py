@@ -88,6 +88,74 @@ def test_ideal_loop_load_follows_gain():
 
 
 # ----------------------------------------------------------------------------
+# Charge that Cfb draws from the prefilter
+# ----------------------------------------------------------------------------
+
+def droop(params):
+    """Sample over bridge voltage of the prefilter in periodic steady state,
+    with Cfb's charge drawn at t_fb and Cfb tied to the node until t_a."""
+    c, c_load, r = params.c_prefilter, params.cfb_load, params.r_prefilter
+    share = c_load / (c + c_load)
+    tied = params.t_a - params.t_fb
+    open_ = math.exp(-(loop.T - tied) / (r * c))
+    joined = math.exp(-tied / (r * (c + c_load)))
+    return ((1 - share * joined - (1 - share) * open_ * joined)
+            / (1 - (1 - share) * open_ * joined))
+
+
+@pytest.mark.parametrize("t_fb, t_p2", [(8e-9, 109e-9), (20e-9, 109e-9),
+                                        (60e-9, 109e-9), (104e-9, 100e-9)])
+def test_dc_gain_follows_the_charge_drawn_by_cfb(t_fb, t_p2):
+    # before lnch, inside the edge span, later in the launch window, and
+    # after p2: the loop holds the sample at Cs/Cfb x, so the bridge and the
+    # load carry that over the prefilter's droop
+    params = loop.Parameters(
+        vdd=3.3, ron_p=0.0, ron_n=0.0, ota1_gain=1e12, settle_missing=(0.0, 0.0),
+        ktc=False, offset_x=0.0, cp=1e-18, cfb_load=4.4e-12, t_fb=t_fb, t_p2=t_p2)
+    x = 0.3
+    records = loop.Records([5], 0.0, 4096, fixed_edges=True, warmup=2048, dc=x)
+    load = loop.simulate(params, records)["load"][0].mean()
+    divider = params.r_load / (params.r_load + 2 * params.r_filter)
+    expected = x * params.gain() * divider / droop(params)
+    assert droop(params) < 0.93
+    assert load == pytest.approx(expected, rel=2e-3)
+
+
+def test_launch_window_with_cfb_joining_against_steps():
+    # edges on both sides of the join; the same interval stepped through the
+    # plant with the join as its own event
+    params = loop.Parameters(ron_p=0.7, ron_n=0.9, cfb_load=4.2e-12)
+    plant = loop.Plant(params)
+    start, end, join = 12e-9, 108e-9, 16.5e-9
+    window = loop.LaunchWindow(plant, "p3", start, end, join=join)
+    rng = np.random.default_rng(3)
+    state = rng.normal(1.65, 0.5, (2, 7))
+    state[:, 0:2] = rng.normal(0.0, 0.03, (2, 2))
+    before = np.array([[3.3, 0.0], [0.0, 3.3]])
+    after = before[:, ::-1].copy()
+    times = np.array([[14.2e-9, 19.7e-9], [21.0e-9, 15.1e-9]])
+    shorted = np.array([1.6, 1.7])
+    result = window.advance(state, before, after, times) + window.joined(shorted)
+
+    expected = np.empty_like(state)
+    for row in range(2):
+        marks = sorted([(times[row, 0], "p"), (times[row, 1], "n"), (join, "join")])
+        now, phase = start, "open"
+        x, source = state[row:row + 1], before[row:row + 1].copy()
+        for time, mark in marks:
+            x = plant.advance(x, source, phase, time - now)
+            now = time
+            if mark == "join":
+                x = plant.join(x, shorted[row:row + 1])
+                phase = "p3"
+            else:
+                side = 0 if mark == "p" else 1
+                source[0, side] = after[row, side]
+        expected[row] = plant.advance(x, source, phase, end - now)[0]
+    assert np.allclose(result, expected, rtol=0, atol=1e-9)
+
+
+# ----------------------------------------------------------------------------
 # SNDR routine
 # ----------------------------------------------------------------------------
 

@@ -114,3 +114,15 @@ def test_bench_without_signoff_environment_exits_nonzero():
                             capture_output=True, text=True, check=False)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
+
+
+def test_feedback_deck_holds_balanced_inputs():
+    # x of +0.4 V and the prefilter nodes at 51/18 times that, a side each
+    deck = bench.feedback_deck()
+    assert "vinp   vinps  0     {1.65+0.2000}" in deck
+    assert "vpn    vpns   0     {vdd/2-0.5667}" in deck
+    assert "vqp    vpps   pp    0" in deck and "vqn    vpns   pn    0" in deck
+    for name in bench.FEEDBACK_FIGURES:
+        assert 'echo "%s = ' % name in deck
+    assert sorted(bench.FEEDBACK_FIGURES) == ["cfb_load0_f", "cfb_load1_f",
+                                              "t_fb0_ns", "t_fb1_ns"]

@@ -35,7 +35,23 @@ At the crossings the sample falls 94.32 to 94.45 ns after lnch at ff_hot_low, 94
 
 The loop adds 44 uA at tt (24 to 67 uA over the corners) to idd_ua, about half of it through the two threshold inverters while the ramps cross them slowly. Threshold inverters 4 um long save 24 uA at tt, but their longer delay moves the sample by about 9 ns and needs the sample cap and the delay node set again, which was not done.
 
-After a clock stop the loop starts again from the preset, so the first periods after the restart sample early until it locks again.
+The loop leaves the en-low state only when the lock flag is set, after en rises, after power-up and after the clock returns from a stop. The flag lock is a third input of the gate that joins en and rdy in front of the run register, so run rises at the first rising clock edge after all three are high. lock comes from a switched-capacitor period counter of ten transistors. A 0.4 pF bucket is held at vdd through a pfet gated by present while the clock is absent, together with the preset of ctl, and through a second pfet while rdy is low, when a third pfet presets ctl as well. The clock can run through the whole supply ramp, so without the rdy presets both the count and the loop would start long before the bias is ready, and at ss_cold the sample fired 11 ns after the clock rise, against about 90 ns when locked, in the period in which run first rose. In every low clock phase it shares its charge with a cup of about 29 fF (a 24 fF MIM and the junctions of its two switches), which the ramp reset pulse empties after every rising edge. The bucket keeps 0.933 (ss_hot) to 0.937 (ff_cold) of its voltage in each period, and an inverter with its threshold at 0.455 to 0.47 of vdd raises lock after the 11th or 12th low phase. A weak 1/4 um nfet then pulls the bucket empty, so lock switches cleanly and holds until present falls, when the preset pfet overrides it. After a stop high the clock returns with a falling edge, whose share is partly lost to the preset, and lock rises one period earlier.
+
+A count of clock periods was chosen over a lock detector. The sample must be within 0.25 ns of its locked time, about 90 ns after the clock rise, so a detector would have to resolve about 0.5 ns on the lock ramp, while the loop always starts from the same preset and its convergence from there is fixed at each corner. A count set for the slowest corner therefore holds at every start. A four-bit ripple counter of the run register's flip-flops needs 86 transistors and made a whole-driver run 22% slower (`doc/design_notes.md`, section 1.5). The switched-capacitor count needs ten. Its length follows a capacitor ratio and an inverter threshold, so it moves by a period over the corners instead of being exact, and it waits 11 periods at ss_hot, where the sample needs 10, and 12 elsewhere, 6 to 8 periods more than the sample needs at tt, ss_cold and ff_cold.
+
+The clkgen bench runs 18 periods at 50% duty from the first clock edge, with en rising at 1 us, and 13 periods after each of the two stops. For each start it prints the lock count (lock_periods and its two restart copies, with the same rule against the 13th firing of that start) and the period of the rising clock edge at which run first rises, counted from 0 at the first rising edge of the start. run_after_lock_periods is the smallest difference of the two over the three starts and must be 1 or more. The table below gives them from `signoff sim signoff/calmloop.toml clkgen --corner CORNER` on the schematic with the flag, run before the two rdy presets were added (rdy is high from the operating point in this bench, so they stay off there, but the runs were not repeated).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lock_periods (first clock) | 6 | 10 | 5 | 4 |
+| lock_periods_stop_high | 5 | 6 | 6 | 3 |
+| lock_periods_stop_low | 6 | 9 | 5 | 4 |
+| run_period_start | 12 | 11 | 12 | 12 |
+| run_period_stop_high | 11 | 10 | 11 | 11 |
+| run_period_stop_low | 12 | 11 | 12 | 12 |
+| run_after_lock_periods | 6 | 1 | 5 | 8 |
+
+lock_periods at ss_hot reads 10 with the flag against 9 before. The 13th firing, to which the count refers, is now only the second period in which the loop runs, and the phase drivers move the sample by 0.13 ns when they start (90.20 ns after the clock rise in period 11 and 90.33 ns in period 12), so the 10th firing, 0.25 ns early, no longer counts as locked. The counter draws no static current. In the whole-driver benches, whose clock starts at 0.5 ns, run now rises 2.15 to 2.35 us into the run instead of at the first edge after en at 1 us, and the clock-stop, power-up and en-release runs with the flag are recorded in `doc/design_notes.md`, section 3. Two cases are open there: at power-up at ff_cold run still rises with the sample 45 ns from its locked time, and after a stop high at ff_cold the whole driver's run register followed the flag 4.5 ns after it rose, in the low clock phase.
 
 The local supply carries 20 pF of direct decoupling and 360 pF with 2.5 ohm in series, which damps the tank of the decoupling with a 1 nH supply lead. The modulator supply then stays below 2.5 ohm from 300 MHz up (6.3 ohm at 0.7 GHz with the 60 pF and 7.5 ohm damper first used), and a whole-driver run needs 13% fewer time points.
 

@@ -32,6 +32,8 @@ The third run first trimmed the input from a power law through the last two runs
 
 **The locked sample, first cut.** With a 9.5 um sample capacitor and 190 um of delay poly, the sample fell 102.8, 106.7 and 99.8 ns after lnch at tt, ss_hot and ff_cold against 95.8, 98.5 and 93.5 ns, and the corners spread 1.9 ns too wide. The poly is now 158 um and the sample capacitor a 9.285 um square. The phase detector is proportional only when the lock ramp fires early, and from the slow side the loop gains one pulse width of charge a period, which would take hundreds of periods. The control node is therefore preset to the fast end while the clock is absent, and lock takes 4 to 9 periods. The clkgen bench first checked p3 and p4 from the clock fall, which counted missing edges once p3 could end before the fall at 55% duty; the check is now anchored on consecutive rising edges. The two threshold inverters, driven by ramps of about 18 mV/ns, draw about 20 uA through each crossing; longer inverters would cut it but move the sample by about 9 ns, and are left for a later cut.
 
+**The loop model read the gain at the load 1.0 to 1.4% low.** The agreement bench put the transistors 11 to 20 mV above the model at plus and minus 0.5 of full scale at every corner. The gain at the load is Cs/Cfb times 32/33 over the prefilter's droop H, and H follows the charge that the Cfb plates take from the prefilter in each p3. The model took that charge as Cfb alone at the rise of p3. A first integrator with its clock generator, x held at +0.4 V and the prefilter nodes held by stiff sources at 51/18 times that (extracted ota1 and sc1), drew 4.116 pF a side at tt and 4.612 pF at ss_hot against the 3.771 and 4.261 pF of Cfb read from the netlist. The other 0.35 pF is the parasitic capacitance of the fa and fb plates and their switches (96 to 154 fF to ground, 41 fF between the plates and 108 fF to the sb plate in the extraction). The charge also arrives late, because p3d follows p3 and the switches (about 1.1 kohm at ss_hot) charge 4.6 pF with a time constant of about 5 ns. Its mean instant lay 7.4 ns after the rise of p3 at tt (17.02 ns from the clock rise) and 11.1 ns at ss_hot (24.15 ns). In the model, the added capacitance alone raised the gain by 0.9% at ss_hot and the later instant by another 0.5%. The model now charges Cl from that block run at its mean instant t_fb (`model/bench.py`, feedback run). With the whole-driver runs of the agreement deck on the tree of c49d050, and the model from the block runs of `signoff sim signoff/calmloop.toml model --corner tt` and `--corner ss_hot`, the errors at -0.5, 0 and +0.5 of full scale read -0.275, -0.044 and -0.185% at tt (-0.73% at +0.5 before) and -0.091, 0.013 and -0.127% at ss_hot (-0.82% before). The odd part agrees within 1.1 mV at tt and 0.4 mV at ss_hot. What remains at tt is an even part of 5.5 mV in the transistor runs at plus and minus 0.5 (1.2 mV at zero input), which tight solver settings take below 0.6 mV. ss_cold and ff_cold were not run. On the model bench, sndr_db at ss_hot fell from 85.97 to 85.44 dB (residual -91.8 dBc against -96.8), because the point at which the loop returns an edge error in full moved about 1 ns later. The same records with the sample 1 ns later read 86.62 dB. In the circuit the Cfb sample also lags the prefilter node by the switch's time constant of about 5 ns at ss_hot, and the model does not hold that lag.
+
 ### 1.2 Sampling instant and charge transfer
 
 1. Cfb first got its own phases alone: it sampled on p3 until about 0.47 T after the hard bridge edge and moved its charge on p4, the rest of p2, while Cs kept p1 and p2. At ss_cold with 55% clock duty p4 is only 50 ns long, and a bench of the first integrator driven by the clock generator (`cfbsettle`) showed a fifth of Cfb's charge still missing when p4 opened, against a fully settled Cs. The driver's gain Cs/Cfb would then have moved with corner and duty. Cs now samples and transfers on the same p3 and p4, so the OTA settles only the difference of the two charges and the gain ratio holds whatever the settling.
@@ -96,6 +98,10 @@ The third run first trimmed the input from a power law through the last two runs
 11. The constant-gm reference gave 12.3 to 35.7 uA for a 20 uA output over the corners and crossings. A threshold-referenced source would not do much better here, because the kit's res_high_po has a positive temperature coefficient and a sheet spread of plus and minus 13.8%, and the crossings pair slow transistors with low resistance. The reference is now a bandgap-type core (a 1:8 pair of 5 V pnp devices and a poly string for Veb, cascoded pfets), whose voltage is flat within 0.5% from -20 to 85 C, so the current follows the poly alone: 17.5 to 23.3 uA at the seven conditions, -12.7% to +16.4% of tt. Its second string is 15% shorter than the first, because with equal strings the core stalled at a low current at ss_cold.
 12. The missing-clock detector runs on 1 uA mirrored from the reference. With the flat reference it fires 334 to 577 ns after the last edge, within the four periods (781 ns), but at ff_cold (362 ns) and at ff, 85 C, 3.0 V with low R and C (334 ns) it fires before two periods; the old reference gave 386 and 246 ns there. A 0.54 pF timing cap would centre it; it is recorded here, not changed.
 13. With the keeper flip-flops and trtol 10, a 45-period profile of the idle deck at tt still took 6.5 Newton iterations for each accepted time point, and 22% of the points were rejected for truncation error. Replacing the 1 nH lead of the modulator supply by a resistor cut the iterations by 16%: the lead against the 80 pF of damped decoupling peaked at 6.3 ohm near 0.7 GHz, and every phase edge rang it. The damper of the clock generator is now 360 pF with 2.5 ohm (three 100/1 um poly units in parallel), which holds the supply under 2.5 ohm from 300 MHz up and cuts the iterations by 13%. The 360 pF is a 424 um square of MIM, which may sit over the logic.
+14. The first lock flag was a four-bit ripple counter of the clock generator's keeper flip-flops, which raised lock after ten falling clock edges. It added 86 transistors to the 274 of the clock generator, and an idle run at tt took 350.5 s of CPU against 286.3 s without it, the two run side by side, with 1% more Newton iterations. Every transistor costs its model evaluation in every iteration whether it switches or not. The flag is now a switched-capacitor period counter, and the same pair of runs with its first eight transistors took 253.9 s against 264.1 s, less than before because the loop now runs about 1.2 us less of the 51 us. The two presets of item 17 were added after that pair and were not timed.
+15. With the flag, the clkgen bench's 13 periods at 50% duty ended one or two periods after run rose, and its supply-current window (1.4 to 3.0 us) lay mostly before run, so idd_ua read 416 uA at ss_hot against 551 uA. The 50% section is now 18 periods long and the window runs from the period after run rises to its end.
+16. In the whole driver the lock count against the 13th firing after the return read 12 periods at ss_cold and ff_cold, after run. The running loop moves the sample of the whole driver by -2.4 to +0.2 ns from its value before run (the open sample_timing_agreement item), so that count measures the shift, not the lock. The clock-stop bench prints it, and beside it the step of the firing between the two periods before run, which shows whether the loop had settled from its preset.
+17. In the power-up runs with the first flag, lock followed the supply from the start (it passed half the final supply at 5.0 us at ss_cold and ff_cold), and run rose 190 ns (ss_cold) and 70 ns (ff_cold) after rdy with the sample firing 10.9 and 7.9 ns after the clock rise, against 89.9 and 87.8 ns at the end of the runs. The bucket starts empty at zero supply, and the clock runs through the supply ramp, so the missing-clock detector never presets the bucket and releases the preset of ctl before the bias is ready. rdy low now presets the bucket and ctl through two more 1/0.5 um pfets in the flag's section, so the count and the loop start again from the preset when rdy rises.
 
 ### 1.6 Longer-run benches
 
@@ -191,16 +197,67 @@ One idle run at tt (`/usr/bin/time -v signoff sim signoff/calmloop.toml idle --c
 
 The 45-period profile of 81c120f needed 39 680 Newton iterations against 45 941 for 5c9162a, 14% fewer, and its CPU time fell by 12% in back-to-back runs. The locked sample added 5.8% of iterations and 16% of analysis time to the clock generator alone, because its two threshold inverters are driven by slow ramps. A 10 ns ceiling saved a further 2.5% of iterations, but moved the gain at 0.42 V by 0.07% and could not be checked on the efficiency at a fixed input, so it was not kept. One whole-driver run stays over the 4 minutes of the budget by 19 s, and `cpu_whole_driver` stays in `signoff/pending`. Schmitt-type thresholds on the two ramps are the next step.
 
+### 2.8 Single events against a tight reference
+
+The settings of sections 2.2 and 2.5 were checked on averaged gain, load power and efficiency only. Checked instead on the timing of single events, they misplace the delay-locked sample. Each run below is a plain ngspice copy of the whole driver at tt and 0.42 V with ota1 and sc1 extracted, 70 periods after en (tree of c49d050 unless the line names a variant), and each event is timed from its own clock rise over 57 periods after lock. The reference holds the sample (p3 falling) within 0.004 ns in every period. The harness's settings put it anywhere in a 6.3 ns window, 0.68 ns early on average, and lnch 0.17 ns early. Time points and Newton iterations are those of the whole 70-period run.
+
+| Circuit and settings | p3 spread (ns) | p3 mean (ns) | fire spread (ns) | lnch spread (ns) | time points | iterations |
+|---|---|---|---|---|---|---|
+| reference: reltol 1e-4, trtol 2, chgtol 1e-14, no bypass, 0.5 ns | 0.004 | 107.370 | 0.003 | 0.001 | 201 442 | 672 339 |
+| harness: reltol 1e-3, trtol 10, chgtol 1e-13, bypass, 5 ns | 6.265 | 106.691 | 4.216 | 0.235 | 12 852 | 71 871 |
+| harness with a 1 ns ceiling | 1.329 | 107.022 | 0.949 | 0.092 | 22 100 | 101 366 |
+| harness with trtol 2 | 2.943 | 107.327 | 2.181 | 0.120 | 38 251 | 175 325 |
+| harness with gear integration and chgtol 1e-14 | 2.742 | 106.646 | 1.961 | 0.021 | 53 107 | 224 283 |
+| harness with trtol 1 and chgtol 1e-12 | 4.259 | 107.590 | 3.624 | 0.128 | 29 481 | 144 278 |
+| harness with trtol 1 and chgtol 1e-14 | 0.207 | 107.412 | 0.207 | 0.003 | 104 747 | 381 188 |
+| the same without bypass | 0.212 | 107.412 | 0.186 | 0.004 | 104 257 | 378 747 |
+| the same with a 2 ns ceiling | 0.190 | 107.380 | 0.144 | 0.004 | 106 294 | 383 319 |
+| harness with reltol 1e-4 and chgtol 1e-14 | 0.160 | 107.413 | 0.159 | 0.004 | 104 279 | 397 915 |
+| harness with reltol 2e-4, trtol 5 and chgtol 1e-14 | 0.180 | 107.417 | 0.179 | 0.004 | 104 410 | 392 986 |
+
+The bridge edges of the runs at trtol 1 or reltol 1e-4 matched the reference within 0.01 ns in their mean of each edge kind. The error comes from the trapezoidal truncation check. Its tolerance for a capacitor scales with that capacitor's own current, so with trtol times reltol at 1e-2 a whole transition inside one step passes, and a node of a few femtofarads lies below the chgtol floor as well. A linear ramp has no truncation error at all, so the steps reach the 5 ns ceiling during the ramps, and the inverter that detects the ramp flips inside one step. The next stage then starts at the end of that step, so the event is late by a random part of the step. The lock ramp's detector has the same error, and through the charge pump it moves ctl by 0.31 mV for each nanosecond, which moves the sample ramp by 0.68 ns a millivolt in the next periods. At trtol 1 with chgtol 1e-14 that wander of ctl (0.19 mV) is all that is left.
+
+A single ramp of 18.9 mV/ns into an inverter chain, placed at 12 offsets against the time grid, showed the same threshold: it is placed within 0.03 ns only when trtol times reltol is 1e-3 or less and the detecting nodes carry 50 fF or more (chgtol 1e-13), or with chgtol 1e-14. At 1.5e-3 the spread was 0.8 to 0.9 ns, and at 1e-2 it was 4 to 4.4 ns whatever the load or the chain.
+
+Circuit variants were run to make the events sharp enough for looser settings. None held 0.1 ns with the harness's settings.
+
+| Variant of the clock generator | Settings | p3 spread (ns) | fire spread (ns) |
+|---|---|---|---|
+| regenerative pull-up (1 um pfet) on both ramps, the delay node and the launch node | harness | 5.430 | 4.921 |
+| the same with 2 um and 4 um pull-ups | harness, trtol 5, trtol 3, trtol 2 | 5.356, 6.304, 5.761, 7.117 | 4.703, 6.263, 5.814, 7.024 |
+| the same with 50 fF on each detector output | harness | 6.159 | 6.344 |
+| 55 fF on fireb, fire, lockb, lockd, early, lateb and late | trtol 2 | 1.929 | 0.432 |
+| 55 fF on every node of the sample, lock, pulse and launch chains, stronger second stages | harness, trtol 3, trtol 2 | 5.052, 2.522, 1.531 | 3.363, 1.252, 0.717 |
+| the same | trtol 1 (61 187 points, 254 911 iterations) | 0.122 | 0.117 |
+| the same | reltol 1e-4 (60 969 points, 267 107 iterations) | 0.107 | 0.126 |
+| the same, reference | reference | 0.004 (mean 111.588) | 0.004 |
+| 0.5 pF on every detector node, stronger stages | trtol 1, chgtol 1e-12 | 5.572 | 5.519 |
+
+A regenerative pull-up flips the ramp node within one step, and the step is accepted whatever the node's size, so it did not help. With the regenerative variant and with the 0.5 pF variant the reference itself stopped on a time step too small at the filter node (ln_b) in the first periods. The best variant, 55 fF on every detecting node, needs trtol 1 and reaches 0.12 ns at 3.5 times the iterations of the harness, which would put one whole-driver run near 15 CPU-minutes and CI near an hour on 8 cores. The circuit and the harness were left as they are, the CI bench `sampletime` (40 periods at tt, ss_cold and ff_cold) holds the spread against the row `sample_spread`, and the row stays in `signoff/pending` with its figure. A next attempt would need the lock loop's phase detector to compare the lock ramp's voltage at the clock edge, which the solver places exactly, instead of its threshold time, and detector nodes of 50 fF or more at a setting of trtol times reltol of 1e-3, with the CPU of the rest of the driver cut to pay for it.
+
 ## 3. Longer runs
 
 The longer runs are make targets outside CI. Their results are recorded here, with the run that made them. ota1 and sc1 are extracted in all of them and the other blocks are schematics, unless a line says otherwise.
 
-**Clock stop** (`make clock-stop`, bench clockstop at ff_cold and ss_hot). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. Both hold, as the table below shows.
+**Clock stop** (`make clock-stop`, bench clockstop at ff_cold, ss_hot and ss_cold). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. The table below gives the tree before the lock flag (ff_cold and ss_hot) and, for ff_cold and ss_cold, the runs with the flag, `signoff sim signoff/calmloop.toml clockstop --corner ff_cold` and `--corner ss_cold`. ss_hot was not run with the flag.
 
-| Corner | off after stop, low and high (ns) | load DC after 10 us, low and high (mV) |
-|---|---|---|
-| ff_cold | 381.7, 383.8 | 4.49, 4.14 |
-| ss_hot | 515.6, 519.3 | 3.61, 4.23 |
+| Corner | tree | off after stop, low and high (ns) | load DC after 10 us, low and high (mV) |
+|---|---|---|---|
+| ff_cold | before the flag | 381.7, 383.8 | 4.49, 4.14 |
+| ss_hot | before the flag | 515.6, 519.3 | 3.61, 4.23 |
+| ff_cold | with the flag | 359.9, 362.4 | 2.63, 2.91 |
+| ss_cold | with the flag | 523.4, 524.2 | 4.44, 4.89 |
+
+With the flag the clock returns 97 periods after the start (18.95 us, with a falling edge half a period later after the stop high) and runs 160 more periods. The deck cuts the harness clock off with `alter` and drives clk from two pulse sources in series. lock falls 9 to 22 ns after run in every stop. The table below gives the time from the returning clock edge to lock, to run and to the first bridge edge (the bridge differential passing VDD/2), the step of the sample's firing between the last two periods before run, and the settling of the load from the first bridge edge against the same parts of the external filter driven by an ideal step, both as the last time a centred 21-period mean leaves 1% of its Hann mean over the last 64 periods.
+
+| Corner, stop | lock (ns) | run (ns) | first edge (ns) | firing step before run (ns) | load settling (us) | filter alone (us) |
+|---|---|---|---|---|---|---|
+| ff_cold, low | 2251 | 2345 | 2347 | 0.04 | 15.82 | 15.82 |
+| ff_cold, high | 2161 | 2166 | 2166 | 0.62 | 16.10 | 15.82 |
+| ss_cold, low | 2165 | 2346 | 2348 | 0.07 | 16.79 | 15.82 |
+| ss_cold, high | 2194 | 2248 | 2251 | 0.06 | 15.62 | 15.82 |
+
+In three of the four stops run rises at the rising clock edge after lock (in period 12 or 11 of the restart) and the first bridge edge follows 2 to 3 ns after run. After the stop high at ff_cold run rose 4.5 ns after lock, 17 ns after a falling clock edge with ck low, and the slave of the run register followed its master, which the clock generator's own bench (tighter solver settings, no device bypass) never showed at any corner. The cause was not found, and the ff_cold stop-high case is open. The firing step of 0.62 ns there falls on periods 8 and 9, where the clkgen bench reads the sample locked from period 3, so the whole driver's solver settings may be placing the ramp crossing loosely as well. The load settles with the filter within 0.3 us in three stops and 0.97 us later than the filter alone after the stop low at ss_cold. Once the loop runs, the sample of the whole driver fires 1.5 to 2.4 ns earlier than before run in three of the stops and 0.23 ns later in the fourth (the open sample_timing_agreement item), so the lock count against the 13th firing reads 12 in every stop, and the clkgen bench holds the lock figure instead.
 
 A first version of the bench averaged the load from 4 to 9 us after the stop and read 28 to 29 mV. That is the filter discharging through the 32 ohm load (tau about 1.8 us), not an offset, so the window was moved to the end of the 10 us stop.
 
@@ -211,7 +268,16 @@ A first version of the bench averaged the load from 4 to 9 us after the stop and
 | ss_cold | 7.65 | 162 | 166 | 0.297 |
 | ff_cold | 5.32 | 157 | 161 | 0.296 |
 
-The gate drive stays below the 0.6 V at which a switch passes 1 mA at the fastest corner, so no switch conducts before the bias is ready. A first version of the deck set its ramp and en parameters before including the harness, whose defaults then replaced them; it ran an ordinary start and read rdy at 7 ps. The parameters now follow the include.
+The gate drive stays below the 0.6 V at which a switch passes 1 mA at the fastest corner, so no switch conducts before the bias is ready. With the lock flag (`make power-up`, that is `signoff sim signoff/calmloop.toml powerup --corner ss_cold,ff_cold`, run one corner at a time) the table below adds the time at which lock rises and the error of the sample in the first four running periods against its firing at 24.5 us, each from its clock rise.
+
+| Corner | flag | rdy (us) | lock (us) | run after rdy (ns) | first edge after rdy (ns) | gate drive before rdy (V) | sample error at run (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | first cut, no rdy preset | 10.36 | 5.00 | 190 | 193 | 0.294 | 79.0 |
+| ff_cold | first cut, no rdy preset | 7.94 | 5.00 | 70 | 72 | 0.293 | 80.0 |
+| ss_cold | with the rdy presets | 10.37 | 12.51 | 2327 | 2329 | 0.294 | 3.3 |
+| ff_cold | with the rdy presets | 7.93 | 9.68 | 1835 | 1837 | 0.293 | 45.7 |
+
+rdy now rises at 10.37 us at ss_cold against 7.65 us in the first table, on a bias block that has changed since. With the rdy presets the count starts when rdy rises, but the flag does not yet hold at power-up. At ss_cold the sample fires 91.9, 93.3, 89.8 and 90.8 ns after the clock rise in the first four running periods against 89.9 ns at the end, which looks like the whole driver's loose placement of the ramp crossings rather than a loop still moving. At ff_cold it fires 43.0, 43.2, 64.8 and 88.5 ns against 87.8 ns, so ctl was still near its preset when run rose at 9.77 us, while the supply was still ramping (3.6 V at 10 us). The cause was not found and the power-up case stays open. A first version of the deck set its ramp and en parameters before including the harness, whose defaults then replaced them; it ran an ordinary start and read rdy at 7 ps. The parameters now follow the include.
 
 **En release** (`make en-release`, bench enrelease at tt). Idle power with en released after 1, 2 and 5 us, each averaged over the last 128 of its own 256 periods, must agree within 0.2 mW, and the filter common mode must stay within 50 mV of VDD/2. The table below gives each run with the rising edges of outp in its window.
 
@@ -221,7 +287,15 @@ The gate drive stays below the 0.6 V at which a switch passes 1 mA at the fastes
 | 2 us | 4.820 | 55 | 1.77 |
 | 5 us | 4.795 | 54 | 3.37 |
 
-The spread is 0.137 mW, so the check holds. The power follows the number of bridge edges, about 0.027 mW for each edge more in the window: at zero input the loop settles into an idle pattern that depends on its state when en rises, and the switching power of the bridge and its drivers follows that pattern. The first cut's spread of 0.209 mW (3.929, 3.936 and 3.726 mW) had the same cause; its runs did not count the edges.
+The spread is 0.137 mW, so the check holds. The power follows the number of bridge edges, about 0.027 mW for each edge more in the window: at zero input the loop settles into an idle pattern that depends on its state when en rises, and the switching power of the bridge and its drivers follows that pattern. The first cut's spread of 0.209 mW (3.929, 3.936 and 3.726 mW) had the same cause; its runs did not count the edges. With the lock flag (`make en-release`, that is `signoff sim signoff/calmloop.toml enrelease --corner tt`) the table below adds the time from en to run. With en at 1 us the loop waits for the flag until 2.15 us, the same instant as with en at 2 us.
+
+| en after | power (mW) | rising edges of outp in 128 periods | common-mode excursion (mV) | run after en (ns) |
+|---|---|---|---|---|
+| 1 us | 5.788 | 32 | 2.43 | 1150.7 |
+| 2 us | 6.068 | 41 | 2.94 | 150.7 |
+| 5 us | 6.098 | 42 | 2.14 | 80.2 |
+
+The spread is 0.310 mW, so the 0.2 mW check fails with the flag. The runs with en at 1 and 2 us start the loop at the same clock edge and differ only in where their windows fall, 1 us apart, so the power follows the number of bridge edges in the window (about 0.03 mW an edge, as before) and not the start. This is open.
 
 **Both ends of the clock duty** (`make edge-to-sample`, bench drive at ss_hot and ff_cold with 45% and 55% duty). The table below comes from the tree before the locked sample, when the sample was timed from the falling clock edge, so the duty moved it. It has not been repeated with the locked sample; the clkgen bench now reads a spread of 0.06 to 0.19 ns over the three duties at the four corners (row sample_duty_spread). In the CI run of ee1db6c at 50% duty the drive bench reads edge_to_sample_ns of 87.99, 91.20, 91.03 and 88.76 ns at tt, ss_hot, ss_cold and ff_cold, 0.6 to 2.6 ns earlier than the model bench (`signoff/pending`, sample_timing_agreement).
 

@@ -24,16 +24,21 @@ The coefficients come from the capacitors read from the netlist that the bench s
 
 Each MIM capacitor is taken as Ca (w + dw)(l + dw) m, with Ca and dw from the capacitor corner file that the run's header includes. The extracted sc1 gives one instance per unit, the schematics give counts, and both are read alike.
 
-Everything after the comparator runs in continuous time. Each half-bridge switches a source of VDDP or ground through its on-resistance into its prefilter and its external filter (90 uH with 0.5 ohm, 80 nF to ground, 15 nF and 32 ohm across both sides). Cfb joins the prefilter node during p3, starting from the charge of its last sample after the p4 short (the mean of the two sides), and the ffcomp Cp joins in p2 from its reset at vcm. The network is linear, so it is integrated exactly between the events of the period, and a bridge edge is placed on a 1 ps grid within a 20 ns window after lnch. The on-resistance of the side's switch enters as the mean of the two plus the difference, which is taken from the inductor current at the start of each interval.
+Everything after the comparator runs in continuous time. Each half-bridge switches a source of VDDP or ground through its on-resistance into its prefilter and its external filter (90 uH with 0.5 ohm, 80 nF to ground, 15 nF and 32 ohm across both sides). Each prefilter side charges Cl in p3, which is Cfb with the parasitic capacitance of its plate and switches, from the charge of its last sample after the p4 short (the mean of the two sides). The charge leaves the prefilter at once at t_fb, the mean instant of that charge in the block run, and Cl stays on the node until t_a. The ffcomp Cp joins in p2 from its reset at vcm. With Cl and t_fb the sample at t_a reads the bridge voltage times the droop H, and the loop holds that sample at Cs/Cfb times the input, so the gain at the load is (Cs/Cfb)(32/33)/H. For a constant bridge voltage, with f = Cl/(C + Cl), E0 = exp(-(T - t_a + t_fb)/(R C)) and E1 = exp(-(t_a - t_fb)/(R (C + Cl))),
+
+    H = (1 - f E1 - (1 - f) E0 E1)/(1 - (1 - f) E0 E1)
+
+A later t_fb leaves less time for the prefilter to recover before the sample, so it lowers H and raises the gain. The network is linear, so it is integrated exactly between the events of the period, and a bridge edge is placed on a 1 ps grid within a 20 ns window after lnch. When t_fb falls inside that window, the window holds the join as well. The on-resistance of the side's switch enters as the mean of the two plus the difference, which is taken from the inductor current at the start of each interval.
 
 The edge of each side falls at the VDD/2 crossing after lnch that the bridge's own current sweep gives for that edge kind and that side's inductor current at lnch, interpolated linearly between the sweep points (plus and minus 2, 5, 10, 20 and 40 mA) and held beyond 40 mA. A hard edge (a rise with current out of the node, a fall with current into it) therefore lags a soft one by the dead time, and the inductor ripple decides the kind near each zero crossing of the load current. A record can add a random timing error of a given rms to every edge, drawn for each side from a stream of its own seed, and the ripple frequency can differ from record to record.
 
-The events of one period, timed from the clock rise, are listed below. Their times come from the block run of the first integrator with the clock generator at 50% duty (section 2).
+The events of one period, timed from the clock rise, are listed below. Their times come from the block runs of the first integrator with the clock generator at 50% duty (section 2).
 
 | Event | Instant | Action |
 |---|---|---|
 | end of p2 | t_b | pb sampled, decision made |
-| p3 rises | t_p3 | Cfb joins the prefilter |
+| p3 rises | t_p3 | Cs and Cfb start to sample |
+| Cfb's charge leaves the prefilter | t_fb | Cl joins the prefilter node |
 | lnch rises | t_launch | each side switches at t_launch plus its crossing delay |
 | Cs and Cfb open | t_a | pa and u sampled, p4 and int2 transfers |
 | p2 rises | t_p2 | Cp joins the prefilter |
@@ -49,9 +54,12 @@ The bench simulates its blocks in its own decks in the run folder, through the c
 | ota1 noise | `benches/noise.sp` | in-band and folded noise, pair gate capacitance |
 | bridge | `benches/deadtime.sp` | crossing table of the current sweep, on-resistance |
 | first integrator and clock generator | transient written by the bench | alpha at two moves, t_b, t_p3, t_launch, t_p2, t_a |
+| first integrator with held inputs | transient written by the bench | Cl and t_fb |
 | capacitors | netlist text | every coefficient |
 
 The first-integrator run flips the input by 0.8 V differential and the prefilter inputs by 2.7 V per side (through the prefilter's 4.7 kohm) at every clock rise, so that both steps add in i1, and then both by a quarter. For each move it takes i1 when p4 opens (the comparator's view) and just before the next p4 (the settled value). An overshoot counts as settled. The same run gives the instants of the period from the clock generator alone, each phase and lnch at VDD/2 against the clock rise, and the hard edge adds the bridge's own crossing delay from the sweep.
+
+The run with held inputs sets x to +0.4 V and drives the prefilter nodes from stiff sources, through zero-volt sources, at 51/18 times that, with the same bias, clock generator and loads. In periods 10 and 11 after en it takes the charge that integ1 draws from pp and pn over the period, over their difference when p3 opens, as Cl, and the first moment of that charge in time, from the clock rise, as t_fb. The stiff source leaves out the prefilter's own capacitance in series with the switch, which shortens the switch's time constant by about 10% in the driver.
 
 The input-referred noise per sample is 4kT(1 + Cfb/Cs)/Cs plus OSR times the sum of the squares of the in-band and folded noise of the noise deck, applied as white noise at u. The comparator offset is not simulated. It is the worst trip point of the comparator's 20 fixed-seed mismatch runs (Bias, clock generator and comparator, section 4), 5.25 mV referred to x, held in the bench as a constant, because an offset after two integrators is suppressed by the loop. The modulator supply only moves common-mode nodes, which the differential model does not hold, so supply ripple is applied to VDDP alone.
 
@@ -110,6 +118,18 @@ At ss_hot, the corner of the row, the fixed-edge records reach 86.4 dB and the c
 
 With the Cs and Cfb sample locked to the clock period (tree of ee1db6c, `.ci/run` in a clean clone), the bench reads sndr_db of 85.77, 85.97, 86.75 and 83.02 dB at tt, ss_hot, ss_cold and ff_cold, deadtime_residual_dbc of -96.9, -96.8, -96.7 and -94.8 dBc, psrr_217_db of 90.9, 90.5, 96.7 and 88.0 dB, and edge_to_sample_ns of 90.60, 91.83, 92.06 and 89.40 ns. The drive bench of the same run reads 87.99, 91.20, 91.03 and 88.76 ns for the whole driver, so the model's sampling instant, taken from its own clock-generator run, is 0.6 to 2.6 ns later than the driver's. This is listed in `signoff/pending` as sample_timing_agreement.
 
+With Cl and t_fb from their own block run (`signoff sim signoff/calmloop.toml model --corner tt` and `--corner ss_hot` on the tree of c49d050 with that run added), the bench reads the figures below. ss_cold and ff_cold have not been run with it.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Cfb read from the netlist, Cl (pF) | 3.771, 4.116 | 4.261, 4.612 |
+| t_p3, t_fb (ns) | 9.61, 17.02 | 13.01, 24.15 |
+| sndr_db | 85.35 (85.77 before) | 85.44 (85.97 before) |
+| sndr_fixed_edges_db, deadtime_residual_dbc | 85.91, -94.5 | 86.58, -91.8 |
+| sndr_db with the sample 1 ns later | not run | 86.62 |
+
+The feedback run adds about 90 s of ngspice CPU to the bench (198 s against 104 to 114 s). The later and larger charge lowers the prefilter's droop H by 1.3% at ss_hot and moves the point where the loop returns an edge error in full about 1 ns later, so the built sample now lies about 1 ns early on the model and the residual rises by 5 dB.
+
 ## 5. Tests
 
 `tests/test_loop.py`, `tests/test_model_bench.py` and `tests/test_measures.py` hold the tests of the model, the bench and the longer runs, with their inputs in `tests/cases/model_*`. They are listed below.
@@ -118,6 +138,8 @@ With the Cs and Cfb sample locked to the clock period (tree of ee1db6c, `.ci/run
 |---|---|
 | ideal loop (40 ps prefilter, no on-resistance, fixed edges, settled, no noise) | bit stream equals the linearised loop, NTF and both input paths filtered from the quantization error, within 1e-8 over 3000 periods; NTF zero at sqrt(g c2) |
 | ideal loop load | tone at the load equals Cs/Cfb times the input times 32/33, within 0.2% |
+| Cfb's charge at t_fb before lnch, in the edge span, later in the window and after p2 (4.7 kohm, 42 pF, Cl of 4.4 pF) | DC load equals Cs/Cfb times the input times 32/33 over H, within 0.2% |
+| launch window holding the join | end state equals the interval stepped through the plant with the join and both edges as events, within 1 nV |
 | SNDR of a sine with white noise, and with a harmonic at -80 dBc | expected SNDR within 0.3 dB, and 80 dB within 0.01 dB |
 | phasor beside a tone | 10 uV at f0 + 217 Hz next to a 1.2 V tone, within 2% |
 | edge weight at 0.25, 0.47 and 0.75 T | W(x) = (T/tau) exp(-x/tau)/(1 - exp(-T/tau)) within 0.2% |
@@ -137,6 +159,7 @@ With the Cs and Cfb sample locked to the clock period (tree of ee1db6c, `.ci/run
 - The comparator offset is a fixed figure from the comparator's mismatch record, not a block run of this bench.
 - Supply ripple is applied to VDDP alone, and the bridge supply carries no lead impedance.
 - The second integrator is ideal, and ota1 settling enters only through alpha at two move sizes, held beyond them.
+- Cl joins the prefilter at one instant. In the circuit it charges through its switches (about 1.1 kohm at ss_hot, a time constant of about 5 ns with Cl), so the Cfb sample lags the prefilter node by about that time, which the model does not hold.
 - Each bridge edge is a step at its VDD/2 crossing, the prefilter resistor and capacitors are linear, and Cp adds no capacitance to the prefilter while it is joined.
 - The bench runs at 50% clock duty only. The longer runs move the Cfb sample and p2 by the shift that the drive bench shows at 45% and 55%, and keep the p4 settling of 50%, which at 55% is slightly optimistic (a p4 shorter by about 10 ns). The resonator and sc2 have no settling error.
 - psrr_217_db is resolved above its floor at every corner, but sndr_db moves by about 1 dB between tone placements, and the residual at ss_cold is below its resolution.
