@@ -216,7 +216,7 @@ The last column names the run that covers it and its state in this cut.
        0.1 ns within the CPU of CI, so the harness is unchanged and the
        miss is listed.
      - Bench ``sampletime`` and row ``sample_spread`` (0.1 ns) at tt,
-       ss_cold and ff_cold, 5.98 to 9.22 ns, listed in ``signoff/pending``
+       ss_cold and ff_cold, 4.47 to 6.72 ns (CI run of e881260), listed in ``signoff/pending``
        with ``sample_timing_agreement``.
    * - 15
      - No transistor run with a signal had been compared with the loop

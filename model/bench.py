@@ -294,6 +294,9 @@ def sweep_table(figures):
 # steps add in i1, then both by a quarter, for two sizes of the p4 move.
 PERIOD = 195.3125e-9
 EN_AT = 300e-9
+# The lock flag holds run low for 11 or 12 periods from the first clock, so
+# the moves and measures below start LOCK_WAIT periods after the first clock.
+LOCK_WAIT = 12
 LARGE = (6, 7)
 SMALL = (12, 13)
 SWITCH_AT = 9
@@ -305,9 +308,9 @@ def alternating(middle, large, small):
     by large until SWITCH_AT and by small after."""
     points = []
     previous = 0.0
-    for k in range(LAST + 1):
+    for k in range(LAST + LOCK_WAIT + 1):
         start = k * PERIOD + 0.5e-9
-        level = (large if k < SWITCH_AT else small) * (1 if k % 2 == 0 else -1)
+        level = (large if k < SWITCH_AT + LOCK_WAIT else small) * (1 if k % 2 == 0 else -1)
         points.append("%.4fn {%s%+.4f}" % ((start - 0.5e-9) * 1e9, middle, previous))
         points.append("%.4fn {%s%+.4f}" % ((start + 0.5e-9) * 1e9, middle, level))
         previous = level
@@ -356,12 +359,12 @@ def harness_values():
 
 
 def integrator_deck():
-    stop = EN_AT + (LAST + 1) * PERIOD
+    stop = EN_AT + (LAST + LOCK_WAIT + 1) * PERIOD
 
     measures = []
     for label, periods in (("large", LARGE), ("small", SMALL)):
         for index, k in enumerate(periods):
-            start = EN_AT + k * PERIOD
+            start = EN_AT + (k + LOCK_WAIT) * PERIOD
             measures.append("""
 let t_rise = -1
 let t_fall = -1
@@ -395,7 +398,7 @@ end""" % (start, label, index, label, index))
 
     timing = []
     for index, k in enumerate((10, 11)):
-        start = EN_AT + k * PERIOD - 20e-9
+        start = EN_AT + (k + LOCK_WAIT) * PERIOD - 20e-9
         timing.append("""
 let t_clk = -1
 let t_p2f = -1
@@ -478,7 +481,7 @@ FEEDBACK_PERIODS = (10, 11)
 
 
 def feedback_deck():
-    stop = EN_AT + (FEEDBACK_PERIODS[-1] + 2) * PERIOD
+    stop = EN_AT + (FEEDBACK_PERIODS[-1] + LOCK_WAIT + 2) * PERIOD
     level = 0.5 * 51 / 18 * FEEDBACK_X
     measures = []
     for index, k in enumerate(FEEDBACK_PERIODS):
@@ -512,7 +515,7 @@ else
     echo "cfb_load%(index)d_f = $&c_f"
     echo "t_fb%(index)d_ns = $&t_ns"
   end
-end""" % {"td": EN_AT + k * PERIOD - 20e-9, "index": index})
+end""" % {"td": EN_AT + (k + LOCK_WAIT) * PERIOD - 20e-9, "index": index})
 
     return """.option num_threads=1
 %(supply)s

@@ -327,6 +327,18 @@ The transfer does not settle at ss_cold. The slow cases are those where the cons
 
 **Full scale and overload** (`make full-scale` and `make burst`, benches fs19k, fs1k and burst, tree of ee1db6c with the locked sample, ota1 and sc1 extracted). A 0.8 V peak sine of 18.96 kHz (270 clock periods) runs for two signal periods after en and the second is measured. At ss_hot i1 and i2 peak at 0.294 and 0.246 V, the longest bridge state is 25 periods and the load carries 2.297 V (THD over one period -40.5 dB, an upper bound, because each one-period harmonic bin is 19 kHz wide and lies above the band); at ss_cold 0.213 and 0.105 V, 16 periods, 2.283 V and -50.6 dB. A 64-period record of the loop model at ss_hot shows odd-order distortion at full scale (HD3 -52 dBc, HD5 -55 dBc), all above 20 kHz, and -76 dBc or less at half scale. Over a quarter period of a 1 kHz full-scale sine centred on its peak (1280 periods after 64 of warm-up) the loop holds 96% high states at the peak with runs of at most 28 periods, i1 and i2 at most 0.32 V, and a gain at the peak of 3.109 V/V at ss_hot and 3.093 V/V at ss_cold. After 20 us at 1.2 of full scale the input steps to half scale: at tt the load is within 1% after 16.0 us, the settling of the external filter alone, but at ss_cold i1 and i2 wind up to 1.87 and 2.86 V and hold the bridge high for 6 us after the step, and the load stays within 1% only from 23.6 us. The driver has no overload reset, so windup costs about 8 us at the slow cold corner; this is recorded as open. The 1% band applies to the mean over 21 periods centred on each period, because at half scale the load carries about 10 mV rms of shaped noise and idle tones (2.2% to 3.7% at the peaks).
 
+**A -6 dBFS sine on the transistors and on the model** (`make sine`, bench sine and `model/sine.py`, tree of c49d050 with the harness's solver settings, ota1 and sc1 extracted). A 0.4 V peak sine of exactly 5 kHz (1024 clock periods) starts from zero phase at the first clock rise after en, and after 256 periods of warm-up two whole signal periods are analysed, so H2 and H3 fall in band at 10 and 15 kHz. Both sides are reduced to per-period means of the load voltage. The model runs the same record from the block parameters of `tests/cases/model_corner_*.json` (model run at 5c9162a, before the locked sample and before Cl and t_fb), and its range over 16 noise seeds is given beside its first seed. Two signal periods give only eight bins in the band, so the in-band error is taken after the tone and its harmonics are fitted under a sine window, with the 20 kHz bin counted half. On one model record of 2^17 periods at tt that method reads -85.9 dBc against -85.2 dBc from the whole record, and plain bins read 4 dB high. The table below gives both sides.
+
+| Figure | tt, transistors | tt, model (16 seeds) | ss_hot, transistors | ss_hot, model (16 seeds) |
+|---|---|---|---|---|
+| load amplitude (V) | 1.20514 | 1.18989 (1.18987 to 1.18995) | 1.23808 | 1.22326 (1.22324 to 1.22332) |
+| H2 (dBc) | -64.14 | -100.58 (-106.62 to -93.97) | -59.47 | -101.48 (-116.63 to -93.69) |
+| H3 (dBc) | -57.17 | -92.56 (-105.44 to -86.97) | -66.04 | -84.89 (-87.28 to -82.52) |
+| in-band error beside the tone (dBc) | -54.86 | -84.22 (-91.47 to -82.75) | -57.27 | -83.11 (-85.71 to -81.69) |
+| phase at the load (deg) | -9.507 | -9.406 | -9.347 | -9.312 |
+
+The phases agree within 0.1 degree, so both sides hold the same record, and the transistors' amplitude lies 1.2 to 1.3% above the model's, the gain gap that Cl and t_fb now close (section 1.1). The transistors' in-band error lies 26 to 30 dB above the model's, as a broad floor of about -60 to -70 dBc in every 2.5 kHz bin, and their H2 and H3 are that floor rather than distortion: taken over each signal period alone they move by up to 16 dB. The suspected cause is the sample that the harness's settings misplace in single periods (section 2.8), whose feedback error the loop does not shape. 448 periods at tt read a smoothed residual against the model of 0.995 mV with the harness's settings and 0.867 mV with reltol 1e-4 alone (where the sample still spreads by about 0.5 ns), against a seed-to-seed floor of 0.19 mV for the model, so reltol alone does not close it. The record was not rerun with settings that place the sample, which would take about 100 CPU-minutes a corner, so the cause of the gap is not shown and the model's SNDR is not yet a figure of the transistors. Each full record took about 42 CPU-minutes a corner.
+
 **Efficiency against output power** (`make efficiency-sweep`, idle bench at tt with DC inputs of 0.05 to 0.6 V, tree of ee1db6c). 0.42 V gives 50.8 mW at 82.7%, 0.6 V gives 87.2% and 0.05 V gives 10.9% (`doc/efficiency_tt.csv`, `doc/efficiency.png`).
 
 **Crossings** (`make crossings`). Each block's shortest bench ran once at ss_cold from the main configuration and at three crossings from `crossings/crossings.toml`: ff at 85 C and 3.0 V with low R and C, ss at 85 C and 3.0 V with low R and C, and ff at -20 C and 3.6 V with high R and C. No block stopped working and no row was missed there. The table below gives the main figures; the deadtime figures are in `doc/bridge.md` and the clock generator's in `doc/control.md`.
