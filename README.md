@@ -16,24 +16,26 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-Every configuration in `signoff/` ended SIGNOFF PASS in `.ci/run` of commit ee1db6c in a clean clone (30 min 25 s of wall time on 8 cores with two longer runs beside it; 26 min 10 s alone for bde14ab, which changed only documents and make targets). ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The table below gives the main rows from that run; `doc/datasheet.md`, section 4, lists every row, generated from the same report.
+The figures below come from `.ci/run` of commit 1d8e19b in a clean clone, which ended SIGNOFF FAIL for the main configuration because the model bench ran past its 10-minute limit at ss_hot (the limit is now 30 minutes, and that run was not repeated), and SIGNOFF PASS for ota1 and sc1. The SNDR and ripple figures come from `signoff sim signoff/calmloop.toml model --corner tt,ss_hot` on the same circuits. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The whole-driver figures are made with solver settings that place the Cs and Cfb sample up to 4.5 to 6.7 ns apart from period to period (row `sample_spread`, listed in `signoff/pending`), so they are averages over a sample that a tight reference places within 0.004 ns; `doc/datasheet.md`, section 4, lists every row of the earlier passing run of ee1db6c.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz, at the load | at least 85 dB at ss_hot | 85.97 dB | ss_hot | loop model |
+| SNDR at -6 dBFS, 1 kHz, at the load | at least 85 dB at ss_hot | 85.58 dB | ss_hot | loop model |
 | input-referred noise, 20 Hz to 20 kHz (estimate from `.noise` and kT/C) | at most 12 uVrms | 6.06 uVrms | ss_hot | extracted ota1 |
-| closed-loop gain at the load | 2.85 to 3.15 V/V | 2.960 to 3.120 V/V (3.037 at tt) | all four | transistors |
-| load power of the drive bench | 49.5 to 50.5 mW | 49.67 to 50.19 mW | all four | transistors |
-| efficiency at 50 mW into 32 ohm | at least 70% | 81.1 to 84.2% | all four | transistors |
+| closed-loop gain at the load | 2.85 to 3.15 V/V | 2.987 to 3.123 V/V (3.034 at tt) | all four | transistors |
+| load power of the drive bench | 49.5 to 50.5 mW | 49.57 to 50.19 mW | all four | transistors |
+| efficiency at 50 mW into 32 ohm | at least 70% | 80.9 to 84.3% | all four | transistors |
 | idle supply power | at most 8 mW | 6.09 mW | tt | transistors |
-| DC agreement of model and transistors | at most 2% of FS | 0.60 to 0.82% | all four | model and transistors |
+| DC agreement of model and transistors | at most 2% of FS | 0.09 to 0.32% | all four | model and transistors |
 | gate dead time | 2 to 12 ns | 2.149 to 3.912 ns | all four | schematic |
 | ota1 DC gain, phase margin | at least 66 dB, 60 deg | 78.9 to 85.8 dB, 63.7 to 65.3 deg | all four | extracted ota1 and sc1 |
 | output offset, 3 sigma of 30 seeds | -20 to 20 mV | -6.41 to 7.37 mV | tt | extracted ota1 and sc1 |
-| spread of the Cs and Cfb sample over 45 to 55% duty | at most 0.5 ns | 0.06 to 0.19 ns | all four | schematic |
-| stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 85.97 dB, 88.0 to 96.7 dB | ss_hot, all four | loop model |
+| spread of the Cs and Cfb sample over 45 to 55% duty | at most 0.5 ns | 0.06 to 0.16 ns | all four | schematic |
+| run released after the lock flag, periods after lock | at least 1 | 1 to 8 | all four | schematic |
+| spread of the sample over 40 periods of the whole driver | at most 0.1 ns | 4.47 to 6.72 ns (not met) | tt, ss_cold, ff_cold | transistors |
+| stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 85.58 dB, 90.0 to 91.9 dB | ss_hot, tt and ss_hot | loop model |
 
-Both planted faults of the main configuration are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). Two items stay open in `signoff/pending`: one whole-driver run takes 4 min 19 s of CPU alone against 4 minutes, and in the whole driver the locked sample falls 0.6 to 2.6 ns earlier after the hard edge than in the model bench's own run, so the SNDR row holds on the model's timing but not yet with the driver's. The loop model puts ff_cold at 83.0 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
+Both planted faults of the main configuration were caught in the CI run of ee1db6c (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model now charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, which brought the DC agreement from 0.60 to 0.82% to 0.09 to 0.32% of full scale. Open items are listed in `signoff/pending`: the whole-driver solver settings misplace the sample from period to period (no setting or circuit variant tried holds 0.1 ns within the CPU of CI, `doc/design_notes.md` section 2.8), so the drive bench's edge_to_sample_ns is not yet comparable with the model's; one whole-driver run takes over 4 CPU-minutes; the en-release power spread is 0.310 mW against 0.2 mW; and at ff_cold with en tied high the lock flag rises before the sample has locked. A -6 dBFS, 5 kHz sine on the transistors reads its in-band error 26 to 30 dB above the loop model's on the same record (`make sine`), so the model's SNDR is not yet a figure of the transistors. The loop model puts ff_cold at 83.0 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
 
 ## Ports
 
@@ -71,6 +73,8 @@ The longer runs are make targets outside CI, and their results are recorded in `
 | `edge-to-sample`, `cfb-settle` | drive at 45% and 55% clock duty, settling of the p4 transfer |
 | `crossings` | each block's shortest bench at the crossings of the ranges |
 | `full-scale`, `burst` | full-scale sine at 19 kHz and 1 kHz, recovery from 1.2 of full scale |
+| `sine` | a -6 dBFS, 5 kHz sine on the transistors and on the loop model over the same record, tt and ss_hot |
+| `sampletime` | the sample instant, lnch and the hard edge period by period at tt, ss_cold and ff_cold |
 | `efficiency-sweep` | efficiency against output power at tt |
 | `model-corners`, `model-measures` | block parameters of the four corners for the loop model, and the sampling-instant and edge measures |
 | `model-level`, `model-ripple`, `model-sweep`, `error-budget` | SNDR against level, ripple rejection against frequency, the tau, duty and supply sweep, and `doc/error_budget.md` |

@@ -185,6 +185,8 @@ The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 5
 
 `.ci/run` of bde14ab (documents, pending list, make targets and bench entries changed since ee1db6c) in a clean clone with an empty HOME, with nothing else running, took 26 min 10 s of wall time and ended SIGNOFF PASS for every configuration, with the spec check of the main configuration at 1333 s and 102 tests passed.
 
+`.ci/run` of e881260 (the lock flag, Cl and t_fb in the model, the sampletime bench) in a clean clone with an empty HOME took 19 min 30 s of wall time and 100 CPU-minutes and ended SIGNOFF FAIL: the model bench's block runs still started two periods after the first clock and found no running loop behind the lock flag, so the model, agree and loop-coefficient rows and the model fault had no figure. The block runs now start 12 periods later (`LOCK_WAIT` in `model/bench.py`). `.ci/run` of 1d8e19b took 35 min 36 s of wall time, with one longer transistor run beside it for most of that, and ended SIGNOFF FAIL again, because the model bench at ss_hot, now 12 periods longer in each of its three block runs, ran past its 10-minute limit, which also left the model fault without its row; every other row was met except sample_spread (listed), with agree at 0.190, 0.092, 0.107 and 0.321% of full scale at tt, ss_hot, ss_cold and ff_cold. The limit is now 30 minutes. ff_cold misses the 0.25% that the model's new charge term aimed at, and its cause was not analysed.
+
 ### 2.7 Whole-driver run alone
 
 One idle run at tt (`/usr/bin/time -v signoff sim signoff/calmloop.toml idle --corner tt`, nothing else running) took the CPU times below. The machine's single-thread speed falls when other cores are busy: the same 45-period profile took 43.1 s alone and 48.1 s with six simulations beside it, so only runs alone are compared.
