@@ -1,15 +1,15 @@
 * ----------------------------------------------------------------------------
 * drive.sp -- whole driver at a DC input for 50 mW into 32 ohm
 * ----------------------------------------------------------------------------
-* The first run measures the gain at 0.42 V and the second sets the input
-* from it for 50 mW into the load. A third run trims the input from the gain of
-* the second when the second misses 50 +- 0.5 mW (row drive_load_power). A
-* power law through two runs is not used: where the power barely moved between
-* them it asked for 6.6 kV.
-* Gain and load power are the Hann-weighted figures of driver_meas.inc, and
-* efficiency takes load and supply energy over the same plain window.
+* The first run sits at the 50 mW input for the typical gain (3.03 V/V) and
+* gives the gain. Where it misses 50 +- 0.5 mW (row drive_load_power) the
+* input is trimmed from its own gain, at most twice. A power law through two
+* runs is not used: where the power barely moved between them it asked for
+* 6.6 kV. Gain and load power are the Hann-weighted figures of
+* driver_meas.inc, and efficiency takes load and supply energy over the same
+* plain window.
 
-.param xdc = 0.42
+.param xdc = 0.4175
 .include driver.inc
 .tran 0.5n {tstop} 0 {tmax}
 
@@ -19,32 +19,30 @@ set num_threads=1
 * gain run
 let t_from = 26e-6
 let t_to   = 51e-6
-run
+.include driver_run.inc
 .include driver_meas.inc
-let x_first  = 0.42
-let gain_vv  = vload_dc_v / x_first
-let x_second = x_first * sqrt(50e-3 / p_load_steady_w)
+let x_first = 0.4175
+let gain_vv = vload_dc_v / x_first
 echo "gain_vv = $&gain_vv"
 echo "x_first_v = $&x_first"
 
 * control variables outlive the plot of each run
-set x_now  = "$&x_second"
-set runs   = 1
+set x_run = "$&x_first"
+set runs  = 1
 
-* 50 mW runs
+* trims
 repeat 2
-  set x_run = "$x_now"
-  alterparam xdc = $x_run
-  reset
-  run
-  .include driver_meas.inc
-  let runs = $runs + 1
-  set runs = "$&runs"
   if abs(p_load_steady_w - 50e-3) lt 0.5e-3
     break
   end
-  let x_next = $x_now * sqrt(50e-3 / p_load_steady_w)
-  set x_now  = "$&x_next"
+  let x_next = $x_run * sqrt(50e-3 / p_load_steady_w)
+  set x_run  = "$&x_next"
+  alterparam xdc = $x_run
+  reset
+  .include driver_run.inc
+  .include driver_meas.inc
+  let runs = $runs + 1
+  set runs = "$&runs"
 end
 
 let p_load_mw        = p_load_steady_w * 1e3

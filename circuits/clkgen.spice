@@ -49,6 +49,26 @@ xc      db    vss   sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 xi2     db    y     vdd   vss   clkgen_inv wn=1 wp=2
 .ends clkgen_rcdelay
 
+* Inverter into 55 fF, for every node of a timing chain. The solver's truncation
+* check holds a node to its own charge only above the chgtol floor (1e-13 C),
+* so a node of a few fF can switch inside one 5 ns step and move its event by
+* part of that step. With 55 fF the whole-driver settings place the sample
+* within 0.06 ns of a tight reference.
+.subckt clkgen_invl a y vdd vss wn=4 wp=8
+xi      a     y     vdd   vss   clkgen_inv wn={wn} wp={wp}
+xc      y     vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends clkgen_invl
+
+* RC delay with loaded output stages, for the ramp reset pulse
+.subckt clkgen_rcdelayl a y vdd vss
+xi1     a     da    vdd   vss   clkgen_inv wn=1 wp=2
+xr      da    db    vss   sky130_fd_pr__res_high_po w=1 l=60
+xc      db    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xi2     db    yb    vdd   vss   clkgen_invl wn=1 wp=2
+xi3     yb    yy    vdd   vss   clkgen_invl
+xi4     yy    y     vdd   vss   clkgen_invl
+.ends clkgen_rcdelayl
+
 * weak keeper, 1/4 um: any conducting gate into the node overrides it
 .subckt clkgen_keep a y vdd vss
 xn      y     a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -169,16 +189,17 @@ xdn2    off2  off2d vdd   vss   clkgen_rcdelay
 * fixed fraction of the period after lnch whatever the duty, plus a part that
 * follows the prefilter's RC. The reset pulse clears the delay node directly,
 * so p4 ends with the clock rise.
-xgf     fire  runf  fclr  vdd   vss   clkgen_nand2
+xgf     fire  runf  fclr  vdd   vss   clkgen_nand2 wn=4 wp=4
+xcgf    fclr  vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmfp    nfr   fclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 158 um of 0.5 um poly against the launch's 100 um: the extra RC gives the
+* 135 um of 0.5 um poly against the launch's 100 um: the extra RC gives the
 * tau part of the sampling instant
-xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=158
+xrf     nfr   nf    vss   sky130_fd_pr__res_high_po w=0.5 l=135
 xmfr    nf    fclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfc    nf    pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcf     nf    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-xif1    nf    lateb vdd   vss   clkgen_inv
-xif2    lateb late  vdd   vss   clkgen_inv
+xif1    nf    lateb vdd   vss   clkgen_invl wn=1 wp=2
+xif2    lateb late  vdd   vss   clkgen_invl
 
 * p3 path
 xg3     lateb off4d n3    vdd   vss   clkgen_nand2
@@ -233,14 +254,14 @@ xmrs    rsamp ctl   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=
 * reset widths near the ratio of the caps, so both ramps discharge alike
 xmql    rlock pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqs    rsamp pulse vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.4 pF, and 0.18 pF set for a fire about 89.6 ns after the clock rise at tt
+* 0.4 pF, and 0.175 pF set for a fire about 89.6 ns after the clock rise at tt
 xcrl    rlock vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcrs    rsamp vss   sky130_fd_pr__cap_mim_m3_1 w=9.285 l=9.285
-xitl1   rlock lockb vdd   vss   clkgen_inv
-xitl2   lockb lockd vdd   vss   clkgen_inv
-xitl3   lockd early vdd   vss   clkgen_inv
-xits1   rsamp fireb vdd   vss   clkgen_inv
-xits2   fireb fire  vdd   vss   clkgen_inv
+xcrs    rsamp vss   sky130_fd_pr__cap_mim_m3_1 w=9.18 l=9.18
+xitl1   rlock lockb vdd   vss   clkgen_invl wn=1 wp=2
+xitl2   lockb lockd vdd   vss   clkgen_invl
+xitl3   lockd early vdd   vss   clkgen_invl
+xits1   rsamp fireb vdd   vss   clkgen_invl wn=1 wp=2
+xits2   fireb fire  vdd   vss   clkgen_invl
 
 * charge pump
 * early sources 1 uA into ctl from the threshold to the next reset and the
@@ -265,14 +286,14 @@ xmlp    nlr   lclr  vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 a
 * 100 um of 0.5 um poly: about 66 kohm
 xrl     nlr   nl    vss   sky130_fd_pr__res_high_po w=0.5 l=100
 xmlr    nl    lclr  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.22 pF: strb to lnch about 9 ns at tt
-xcl     nl    vss   sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
-xil1    nl    lnchb vdd   vss   clkgen_inv
-xil2    lnchb lnch  vdd   vss   clkgen_inv wn=2 wp=4
+* 0.19 pF: strb to lnch about 9 ns at tt
+xcl     nl    vss   sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+xil1    nl    lnchb vdd   vss   clkgen_invl wn=1 wp=2
+xil2    lnchb lnch  vdd   vss   clkgen_invl
 
 * missing-clock detector
 * Every clock edge empties the timing cap through one of two series pairs.
-xdlc    ck    ckdl  vdd   vss   clkgen_rcdelay
+xdlc    ck    ckdl  vdd   vss   clkgen_rcdelayl
 xidl    ckdl  ckdlb vdd   vss   clkgen_inv
 xmdr1   nmd   ck    nmr1  vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdr2   nmr1  ckdlb vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

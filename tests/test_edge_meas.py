@@ -13,6 +13,7 @@ def run_case(folder, replace=()):
 def test_rising_edge_to_sample(tmp_path):
     figures, _ = run_case(tmp_path)
     assert figures["edge_to_sample_ns"] == pytest.approx(92.0, abs=0.2)
+    assert figures["edge_to_sample_spread_ns"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_later_sample_reads_longer(tmp_path):

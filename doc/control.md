@@ -6,7 +6,7 @@
 
 ## 2. Clock generator
 
-`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 66 kohm and 0.22 pF RC that draws no static current, 9 ns after strb at tt. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously.
+`clkgen` makes the non-overlapping phases from both clock edges with cross-coupled logic whose feedback is taken from the loaded lines, with RC delays for the delayed phases and 24/48 um drivers for 3 pF lines. run is registered on the rising clock edge, and while run is low the gated clock is held high, so p1 and p1d stay high and p2 stays low. strb rises after p2 falls, only after a whole p2, and ends when lnch rises. lnch comes from a 66 kohm and 0.19 pF RC that draws no static current, 9 ns after strb at tt. The missing-clock detector charges a capacitor with 1 uA mirrored from ib and empties it at every clock edge, and it resets both run registers asynchronously.
 
 The Cs and Cfb phases of sc1 come from a second pair with the same non-overlap logic and 8/16 um drivers for about 0.5 pF a line. p3 samples from the end of p4 until the node late rises, and p4 follows after the non-overlap and ends with the next rising clock edge. late is set by a delay-locked loop, so the sampling instant (the fall of p3, where Cs and Cfb open) stands a fixed fraction of the period after lnch whatever the clock duty, plus a poly and MIM delay that follows the time constant tau of one prefilter side. The target is
 
@@ -14,44 +14,44 @@ t_a - t_lnch = 0.445 T + 0.045 tau
 
 with T the clock period (195.3125 ns). It is the best instant that the loop model finds at tt, ss_hot, ss_cold and ff_cold, within 0.3 ns, that is 95.8, 98.5, 97.9 and 93.5 ns after lnch, and it is held within 0.5 ns at every duty from 45 to 55%.
 
-The loop runs from the buffered clock ck from start-up on, whether run is high or not. A pulse at every rising clock edge, about 3 ns long from ck and the complement of its RC-delayed copy, clears two ramp capacitors of 0.4 pF (lock ramp) and 0.18 pF (sample ramp), which two equal 8/2 um pfets then charge from one control node ctl. From the instant at which the lock ramp passes the threshold of an inverter until the next pulse, a 1 uA copy of ib charges ctl, and the pulse itself draws 1 uA from it. In lock the two charges are equal, so the lock ramp passes its threshold one pulse width before the next rising edge, and the falling edge of the clock takes no part. The sample ramp runs through the same swing to the threshold of an equal inverter with 0.45 of the capacitance, so it fires at that fraction of the lock ramp's time, and the threshold and the output resistance of the pfets cancel in the ratio. ctl sits on 3.2 pF, which leaves a third to a half of a timing error after each period at tt. While the missing-clock detector sees no clock, at start-up and after a stop, ctl is held at the gate of the ib diode, where the sample ramp first fires at 0.4 (ff_cold) to 0.7 (ss_hot) of its locked time. The loop then always approaches lock from the fast side, where its phase detector is proportional. Started from the slow side it would gain only one pulse width of charge a period.
+The loop runs from the buffered clock ck from start-up on, whether run is high or not. A pulse at every rising clock edge, about 3 ns long from ck and the complement of its RC-delayed copy, clears two ramp capacitors of 0.4 pF (lock ramp) and 0.175 pF (sample ramp), which two equal 8/2 um pfets then charge from one control node ctl. From the instant at which the lock ramp passes the threshold of an inverter until the next pulse, a 1 uA copy of ib charges ctl, and the pulse itself draws 1 uA from it. In lock the two charges are equal, so the lock ramp passes its threshold one pulse width before the next rising edge, and the falling edge of the clock takes no part. The sample ramp runs through the same swing to the threshold of an equal inverter with 0.44 of the capacitance, so it fires at that fraction of the lock ramp's time, and the threshold and the output resistance of the pfets cancel in the ratio. ctl sits on 3.2 pF, which leaves a third to a half of a timing error after each period at tt. While the missing-clock detector sees no clock, at start-up and after a stop, ctl is held at the gate of the ib diode, where the sample ramp first fires at 0.4 (ff_cold) to 0.7 (ss_hot) of its locked time. The loop then always approaches lock from the fast side, where its phase detector is proportional. Started from the slow side it would gain only one pulse width of charge a period.
 
-The output of the sample ramp (fire) charges the delay node through 158 um of 0.5 um poly into 0.22 pF, and late rises where the node passes an inverter threshold. The node is a longer copy of the launch delay, so the difference of the two follows the RC of the prefilter's own poly and MIM. The clock-rise pulse clears the node directly and holds p4 off, so p4 ends with the rising clock edge as before. The loop has 28 transistors and three MIM capacitors (3.8 pF in all), and the gate that held late off while the clock was high is gone.
+The output of the sample ramp (fire) charges the delay node through 135 um of 0.5 um poly into 0.22 pF, and late rises where the node passes an inverter threshold. The node is a longer copy of the launch delay, so the difference of the two follows the RC of the prefilter's own poly and MIM. The clock-rise pulse clears the node directly and holds p4 off, so p4 ends with the rising clock edge as before. The loop has 28 transistors and three MIM capacitors (3.8 pF in all), and the gate that held late off while the clock was high is gone.
 
 In the clkgen bench, sample_after_launch_d50_ns, _d45_ns and _d55_ns are the time from the rise of lnch to the fall of p3, averaged over the last four periods of each duty before the clock stop, and lock_periods counts the clock periods from the first edge until the firing of the sample ramp stays within 0.25 ns of its final value. The table below gives them from `signoff sim signoff/calmloop.toml clkgen --corner CORNER` on the schematic, with the target and the worst error of the three duties against it.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sample_after_launch_d50_ns | 95.67 | 98.36 | 97.67 | 93.46 |
-| sample_after_launch_d45_ns | 95.53 | 98.38 | 97.64 | 93.37 |
-| sample_after_launch_d55_ns | 95.65 | 98.45 | 97.69 | 93.46 |
+| sample_after_launch_d50_ns | 95.71 | 99.26 | 98.30 | 93.04 |
+| sample_after_launch_d45_ns | 95.68 | 99.27 | 98.30 | 93.02 |
+| sample_after_launch_d55_ns | 95.70 | 99.29 | 98.31 | 93.03 |
 | target, 0.445 T + 0.045 tau | 95.8 | 98.5 | 97.9 | 93.5 |
-| worst error (ns) | -0.27 | -0.23 | -0.27 | -0.14 |
+| worst error (ns) | -0.12 | +0.79 | +0.41 | -0.48 |
 | lock_periods | 6 | 9 | 6 | 4 |
 | nonoverlap34_ns | 5.11 | 6.80 | 6.28 | 3.81 |
-| idd_ua | 617.6 | 551.2 | 537.9 | 695.5 |
+| idd_ua | 656.9 | 582.9 | 566.4 | 744.3 |
 
-At the crossings the sample falls 94.32 to 94.45 ns after lnch at ff_hot_low, 94.54 to 94.62 ns at ss_low_rc and 96.88 to 97.16 ns at ff_high_rc, with lock in 5, 5 and 6 periods (`signoff sim crossings/crossings.toml clkgen`). The model bench, which runs the clock generator with the first integrator at 50% duty, then gives sndr_db at the load of 85.77, 85.97, 86.75 and 83.02 dB at tt, ss_hot, ss_cold and ff_cold, with deadtime_residual_dbc of -96.9, -96.8, -96.7 and -94.8. Its lnch carries 50 fF, more than the clkgen bench, so its sample stands 0.3 to 0.6 ns earlier after lnch (95.33, 98.00, 97.32 and 93.20 ns). With p4 no longer waiting for the clock fall, p4 lasts 73.7 ns at ss_cold and 70.6 ns at ss_hot at every duty, and the cfbsettle bench gives settle_pct of 0.62, 0.62 and 0.66% at ss_cold and 1.74, 1.74 and 2.03% at ss_hot at 45, 50 and 55% duty (1.09% and 3.24% at 55% before).
+Every node of the sample, delay, lock, launch and reset-pulse chains drives a 5 um MIM square (55 fF), with 4/8 um second stages. A node of a few fF can switch inside one time step of the whole-driver settings, which moved the sample by up to 6.7 ns from period to period, and with the loads those settings place every event within 0.06 ns of a tight reference (`doc/design_notes.md`, sections 2.8 and 2.9). The loads are slower at the slow corners, so the sample stands 0.79 ns late against the target at ss_hot and 0.48 ns early at ff_cold, and the spread over duty fell to 0.01 to 0.03 ns. The table comes from that circuit. The crossings and the model bench's figures of the earlier circuit are not repeated here.
 
-The loop adds 44 uA at tt (24 to 67 uA over the corners) to idd_ua, about half of it through the two threshold inverters while the ramps cross them slowly. Threshold inverters 4 um long save 24 uA at tt, but their longer delay moves the sample by about 9 ns and needs the sample cap and the delay node set again, which was not done.
+The loop adds about 70 uA at tt to idd_ua (44 uA before the chain loads), much of it through the threshold inverters while the ramps cross them slowly and in charging the 55 fF loads. Threshold inverters 4 um long save 24 uA at tt, but their longer delay moves the sample by about 9 ns and needs the sample cap and the delay node set again, which was not done.
 
 The loop leaves the en-low state only when the lock flag is set, after en rises, after power-up and after the clock returns from a stop. The flag lock is a third input of the gate that joins en and rdy in front of the run register, so run rises at the first rising clock edge after all three are high. lock comes from a switched-capacitor period counter of ten transistors. A 0.4 pF bucket is held at vdd through a pfet gated by present while the clock is absent, together with the preset of ctl, and through a second pfet while rdy is low, when a third pfet presets ctl as well. The clock can run through the whole supply ramp, so without the rdy presets both the count and the loop would start long before the bias is ready, and at ss_cold the sample fired 11 ns after the clock rise, against about 90 ns when locked, in the period in which run first rose. In every low clock phase it shares its charge with a cup of about 29 fF (a 24 fF MIM and the junctions of its two switches), which the ramp reset pulse empties after every rising edge. The bucket keeps 0.933 (ss_hot) to 0.937 (ff_cold) of its voltage in each period, and an inverter with its threshold at 0.455 to 0.47 of vdd raises lock after the 11th or 12th low phase. A weak 1/4 um nfet then pulls the bucket empty, so lock switches cleanly and holds until present falls, when the preset pfet overrides it. After a stop high the clock returns with a falling edge, whose share is partly lost to the preset, and lock rises one period earlier.
 
 A count of clock periods was chosen over a lock detector. The sample must be within 0.25 ns of its locked time, about 90 ns after the clock rise, so a detector would have to resolve about 0.5 ns on the lock ramp, while the loop always starts from the same preset and its convergence from there is fixed at each corner. A count set for the slowest corner therefore holds at every start. A four-bit ripple counter of the run register's flip-flops needs 86 transistors and made a whole-driver run 22% slower (`doc/design_notes.md`, section 1.5). The switched-capacitor count needs ten. Its length follows a capacitor ratio and an inverter threshold, so it moves by a period over the corners instead of being exact, and it waits 11 periods at ss_hot, where the sample needs 10, and 12 elsewhere, 6 to 8 periods more than the sample needs at tt, ss_cold and ff_cold.
 
-The clkgen bench runs 18 periods at 50% duty from the first clock edge, with en rising at 1 us, and 13 periods after each of the two stops. For each start it prints the lock count (lock_periods and its two restart copies, with the same rule against the 13th firing of that start) and the period of the rising clock edge at which run first rises, counted from 0 at the first rising edge of the start. run_after_lock_periods is the smallest difference of the two over the three starts and must be 1 or more. The table below gives them from `signoff sim signoff/calmloop.toml clkgen --corner CORNER` on the schematic with the flag, run before the two rdy presets were added (rdy is high from the operating point in this bench, so they stay off there, but the runs were not repeated).
+The clkgen bench runs 18 periods at 50% duty from the first clock edge, with en rising at 1 us, and 13 periods after each of the two stops. For each start it prints the lock count (lock_periods and its two restart copies, with the same rule against the 13th firing of that start) and the period of the rising clock edge at which run first rises, counted from 0 at the first rising edge of the start. run_after_lock_periods is the smallest difference of the two over the three starts and must be 1 or more. The table below gives them from `signoff sim signoff/calmloop.toml clkgen --corner CORNER` on the schematic with the loaded chains.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lock_periods (first clock) | 6 | 10 | 5 | 4 |
-| lock_periods_stop_high | 5 | 6 | 6 | 3 |
-| lock_periods_stop_low | 6 | 9 | 5 | 4 |
+| lock_periods (first clock) | 6 | 9 | 6 | 4 |
+| lock_periods_stop_high | 5 | 3 | 7 | 3 |
+| lock_periods_stop_low | 6 | 8 | 5 | 4 |
 | run_period_start | 12 | 11 | 12 | 12 |
 | run_period_stop_high | 11 | 10 | 11 | 11 |
 | run_period_stop_low | 12 | 11 | 12 | 12 |
-| run_after_lock_periods | 6 | 1 | 5 | 8 |
+| run_after_lock_periods | 6 | 2 | 4 | 8 |
 
-lock_periods at ss_hot reads 10 with the flag against 9 before. The 13th firing, to which the count refers, is now only the second period in which the loop runs, and the phase drivers move the sample by 0.13 ns when they start (90.20 ns after the clock rise in period 11 and 90.33 ns in period 12), so the 10th firing, 0.25 ns early, no longer counts as locked. The counter draws no static current. In the whole-driver benches, whose clock starts at 0.5 ns, run now rises 2.15 to 2.35 us into the run instead of at the first edge after en at 1 us, and the clock-stop, power-up and en-release runs with the flag are recorded in `doc/design_notes.md`, section 3. Two cases are open there: at power-up at ff_cold run still rises with the sample 45 ns from its locked time, and after a stop high at ff_cold the whole driver's run register followed the flag 4.5 ns after it rose, in the low clock phase.
+The counter draws no static current. In the whole-driver benches, whose clock starts at 0.5 ns, run now rises 2.15 to 2.35 us into the run instead of at the first edge after en at 1 us, and the clock-stop, power-up and en-release runs with the flag are recorded in `doc/design_notes.md`, section 3. Two cases are open there: at power-up at ff_cold run still rises with the sample 45 ns from its locked time, and after a stop high at ff_cold the whole driver's run register followed the flag 4.5 ns after it rose, in the low clock phase.
 
 The local supply carries 20 pF of direct decoupling and 360 pF with 2.5 ohm in series, which damps the tank of the decoupling with a 1 nH supply lead. The modulator supply then stays below 2.5 ohm from 300 MHz up (6.3 ohm at 0.7 GHz with the 60 pF and 7.5 ohm damper first used), and a whole-driver run needs 13% fewer time points.
 

@@ -235,11 +235,58 @@ Circuit variants were run to make the events sharp enough for looser settings. N
 | the same, reference | reference | 0.004 (mean 111.588) | 0.004 |
 | 0.5 pF on every detector node, stronger stages | trtol 1, chgtol 1e-12 | 5.572 | 5.519 |
 
-A regenerative pull-up flips the ramp node within one step, and the step is accepted whatever the node's size, so it did not help. With the regenerative variant and with the 0.5 pF variant the reference itself stopped on a time step too small at the filter node (ln_b) in the first periods. The best variant, 55 fF on every detecting node, needs trtol 1 and reaches 0.12 ns at 3.5 times the iterations of the harness, which would put one whole-driver run near 15 CPU-minutes and CI near an hour on 8 cores. The circuit and the harness were left as they are, the CI bench `sampletime` (40 periods at tt, ss_cold and ff_cold) holds the spread against the row `sample_spread`, and the row stays in `signoff/pending` with its figure. A next attempt would need the lock loop's phase detector to compare the lock ramp's voltage at the clock edge, which the solver places exactly, instead of its threshold time, and detector nodes of 50 fF or more at a setting of trtol times reltol of 1e-3, with the CPU of the rest of the driver cut to pay for it.
+A regenerative pull-up flips the ramp node within one step, and the step is accepted whatever the node's size, so it did not help. With the regenerative variant and with the 0.5 pF variant the reference itself stopped on a time step too small at the filter node (ln_b) in the first periods. The best variant, 55 fF on every detecting node, reached 0.12 ns at trtol 1 and 3.5 times the iterations of the harness, which is the starting point of section 2.9.
+
+### 2.9 Loaded timing chains and the settings kept
+
+Every node of the sample, delay, lock, launch and reset-pulse chains of the clock generator now carries 55 fF (a 5 um MIM square), with 4/8 second stages, and the whole-driver settings of `benches/driver.inc` are reltol 5e-4 and trtol 1 with chgtol 1e-13, bypass and the 5 ns ceiling. The table below gives the sampletime bench (64 periods at 0.42 V, periods 24 to 63 each timed from its own clock rise) on the loaded chains before they were retimed, with the Newton iterations of the whole run at tt. The harness row of the unloaded circuit is the CI run of c817cea at ss_cold and ff_cold.
+
+| Circuit and settings | tt (ns) | ss_cold (ns) | ff_cold (ns) | iterations |
+|---|---|---|---|---|
+| unloaded, harness (reltol 1e-3, trtol 10) | 6.720 | 4.47 | 6.03 | 61 665 |
+| loaded, harness | 5.418 | - | - | 65 942 |
+| loaded, trtol 1 | 0.099 | 0.147 | 0.255 | 217 965 |
+| loaded, trtol 1 and a 1 ns ceiling | 0.094 | 0.121 | 0.244 | 232 635 |
+| loaded, trtol 1 and chgtol 1e-14 | - | - | 0.123 | 337 013 at ff_cold |
+| loaded, trtol 0.5 | 0.062 | 0.065 | 0.097 | 267 395 |
+| loaded, reltol 5e-4 and trtol 1 (kept) | 0.040 | 0.065 | 0.086 | 271 602 |
+| unloaded, tight reference | 0.003 | - | 0.003 (gear) | 573 704 |
+
+At trtol 1 the fire time followed the control voltage at the clock rise by 0.67 ns/mV at tt and 0.89 ns/mV at ff_cold, so 0.04 to 0.15 ns of the spread came through ctl and 0.06 to 0.15 ns from the ramp detectors themselves. ctl moved most in the few nanoseconds of the charge pump, where the threshold time of the lock ramp sets the charge. A 19 pF control capacitor with six times the pump current, which keeps the loop gain, read 0.078 ns at tt and 0.22 ns at ss_cold, and at ff_cold it needed 25 periods to slew from its preset, so it was dropped. Time-step probes in the harness were tried as well: voltage-controlled switches on an isolated node, whose truncation limit shortens the steps as their control nears its threshold. On the detector outputs, which jump inside one step, they did nothing (4.76 ns). A ladder of 21 thresholds on each ramp read 1.15 ns at 2.4 times the iterations of the harness. The harness has no probes.
+
+The loads delayed the sample by 4.22 ns and lnch by 1.77 ns at tt (tight reference runs), so three sizes were retimed. The sample ramp's cap went from 9.285 to 9.18 um square, the delay resistor from 158 to 135 um and the launch cap from 10.35 to 9.49 um square. The clkgen bench of the earlier and the retimed circuit reads as follows.
+
+| Corner | sample after lnch, 50% duty (ns) | strb to lnch (ns) | spread over 45 to 55% duty (ns) | lock (periods) | run after lock (periods) | supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | 95.667, 95.707 | 8.975, 8.977 | 0.155, 0.030 | 6, 6 | 6, 6 | 631, 657 |
+| ss_hot | 98.452, 99.264 | 12.220, 12.510 | 0.078, 0.028 | 10, 9 | 1, 2 | 561, 583 |
+| ss_cold | 97.683, 98.299 | 11.283, 11.587 | 0.060, 0.013 | 5, 6 | 5, 4 | 548, 566 |
+| ff_cold | 93.474, 93.041 | 6.477, 6.373 | 0.112, 0.024 | 4, 4 | 8, 8 | 710, 744 |
+
+The loaded stages are slower at the slow corners, so the sample moved 0.8 ns later at ss_hot and 0.4 ns earlier at ff_cold. The loop model at ss_hot on the retimed circuit reads 86.45 dB and 96.0 dB of 217 Hz ripple rejection (`signoff sim` of the model bench on the working tree before commit).
+
+The retimed circuit was checked against the tight reference at tt, ss_cold and ff_cold, at 0.42 V and at zero input, over the same 40 periods (sampletime bench, each period timed from its own clock rise). Every event lies within 0.06 ns of the reference in its own period. The hard edge also moves with the inductor ripple (its spread is 0.06 to 0.12 ns in the reference runs too), so it is compared period by period as well.
+
+| Corner | input | sample spread (ns) | sample against reference (ns) | lnch against reference (ns) | hard edge against reference (ns) |
+|---|---|---|---|---|---|
+| tt | 0.42 V | 0.048 | -0.038 to +0.010 | -0.016 to +0.006 | +0.010 to +0.014 |
+| ss_cold | 0.42 V | 0.065 | -0.008 to +0.055 | -0.016 to +0.015 | +0.004 to +0.017 |
+| ff_cold | 0.42 V | 0.077 | -0.043 to +0.032 | -0.018 to +0.002 | +0.007 to +0.009 |
+| tt | 0 V | 0.046 | -0.042 to +0.007 | -0.016 to +0.007 | +0.011 to +0.013 |
+| ss_cold | 0 V | 0.071 | -0.016 to +0.056 | -0.017 to +0.011 | +0.004 to +0.017 |
+| ff_cold | 0 V | 0.070 | -0.041 to +0.029 | -0.021 to +0.001 | +0.007 to +0.010 |
+
+The tight reference of section 2.8 stopped on a time step too small at the filter node ln_b at ss_cold and ff_cold, so those corners use the same tolerances with gear integration.
+
+The kept settings cost 4.3 times the iterations of the harness over the 64 periods of the bench, and about 5 times in the running periods. The long benches (drive, idle, agree) therefore run the first 120 periods after en, which only bring the filter and the loop to their steady state, at reltol 1e-3 and trtol 10, and switch to the kept settings with ngspice's `option` command eight periods before their window (`benches/driver_run.inc`). The same switch after period 20 of the sampletime bench gave a spread of 0.047 ns over periods 24 to 63 at tt on the loaded chains.
+
+With the retimed circuit and these benches, `signoff sim` on the working tree before commit gave at tt 3.036 V/V, 50.20 mW and 82.38% in drive's single run (edge_to_sample_ns 90.911 over ten edges, which lie within 0.02 ns of each other), 6.20 mW in idle (6.09 mW before, the 55 fF loads and the 4/8 stages draw about 26 uA more), and at ff_cold an agreement of 0.170% of full scale (0.321% before). Each run took 940 to 1030 s of CPU with six to ten simulations beside it.
 
 ## 3. Longer runs
 
 The longer runs are make targets outside CI. Their results are recorded here, with the run that made them. ota1 and sc1 are extracted in all of them and the other blocks are schematics, unless a line says otherwise.
+
+Every run of this section was made with the earlier whole-driver settings (reltol 1e-3, trtol 10), which misplaced the sample from period to period, and with the clock generator before its timing chains were loaded (section 2.9). None has been rerun since, and `signoff/pending` lists them (`longer_runs`).
 
 **Clock stop** (`make clock-stop`, bench clockstop at ff_cold, ss_hot and ss_cold). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. The table below gives the tree before the lock flag (ff_cold and ss_hot) and, for ff_cold and ss_cold, the runs with the flag, `signoff sim signoff/calmloop.toml clockstop --corner ff_cold` and `--corner ss_cold`. ss_hot was not run with the flag.
 
