@@ -213,8 +213,11 @@ The last column names the run that covers it and its state in this cut.
      - Settings are trusted only after a period-by-period check of the
        sample, lnch and the hard edge against a tight reference (design
        notes, sections 2.8 and 2.9). Every node of the timing chains
-       carries 55 fF, and the whole-driver settings are reltol 5e-4 and
-       trtol 1, with a looser warm-up in the long benches. The check is
+       carries 55 fF, and the sampletime bench runs at reltol 5e-4 and
+       trtol 1. The long benches keep the looser settings, because with
+       the tight ones the whole driver stops at a soft bridge edge at
+       ss_hot, so their sample is still misplaced (listed in
+       ``signoff/pending`` as ``sample_timing_agreement``). The check is
        repeated whenever a timing circuit changes.
      - Bench ``sampletime`` and row ``sample_spread`` (0.1 ns) at tt,
        ss_cold and ff_cold. Against the tight reference of the same

@@ -16,7 +16,7 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-The figures below come from `.ci/run` of commit 1d8e19b in a clean clone, which ended SIGNOFF FAIL for the main configuration because the model bench ran past its 10-minute limit at ss_hot (the limit is now 30 minutes, and that run was not repeated), and SIGNOFF PASS for ota1 and sc1. The SNDR and ripple figures come from `signoff sim signoff/calmloop.toml model --corner tt,ss_hot` on the same circuits. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. Those whole-driver figures were made with solver settings that placed the Cs and Cfb sample up to 4.5 to 6.7 ns apart from period to period. The timing chains of the clock generator now carry 55 fF on every node and the whole-driver settings are reltol 5e-4 and trtol 1, which place the sample, lnch and the hard edge within 0.06 ns of a tight reference in every period (`doc/design_notes.md`, section 2.9), and the whole-driver rows are being rerun with them; `doc/datasheet.md`, section 4, lists every row of the earlier passing run of ee1db6c.
+The figures below come from `.ci/run` of commit 1d8e19b in a clean clone, which ended SIGNOFF FAIL for the main configuration because the model bench ran past its 10-minute limit at ss_hot (the limit is now 30 minutes, and that run was not repeated), and SIGNOFF PASS for ota1 and sc1. The SNDR and ripple figures come from `signoff sim signoff/calmloop.toml model --corner tt,ss_hot` on the same circuits. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. Those whole-driver figures were made with solver settings that placed the Cs and Cfb sample up to 4.5 to 6.7 ns apart from period to period. The timing chains of the clock generator now carry 55 fF on every node, and the sampletime bench runs at reltol 5e-4 and trtol 1, which place the sample, lnch and the hard edge within 0.06 ns of a tight reference in every period (`doc/design_notes.md`, section 2.9). The long benches keep the looser settings, because with the tight ones the whole driver stops at a soft bridge edge at ss_hot; `doc/datasheet.md`, section 4, lists every row of the earlier passing run of ee1db6c.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from `.ci/run` of commit 1d8e19b in a clean clone, which 
 | spread of the sample over 40 periods of the whole driver | at most 0.1 ns | 0.048 to 0.077 ns (signoff sim before commit) | tt, ss_cold, ff_cold | transistors |
 | stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 85.58 dB, 90.0 to 91.9 dB | ss_hot, tt and ss_hot | loop model |
 
-Both planted faults of the main configuration were caught in the CI run of ee1db6c (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model now charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, which brought the DC agreement from 0.60 to 0.82% to 0.09 to 0.32% of full scale. Open items are listed in `signoff/pending`: drive's edge_to_sample_ns is still to be compared with the model's at every corner; one whole-driver run takes about 16 CPU-minutes with the settings that place the sample; the longer runs were made with the earlier settings and are not rerun; the en-release power spread is 0.310 mW against 0.2 mW; and at ff_cold with en tied high the lock flag rises before the sample has locked. A -6 dBFS, 5 kHz sine on the transistors reads its in-band error 26 to 30 dB above the loop model's on the same record (`make sine`), so the model's SNDR is not yet a figure of the transistors. The loop model puts ff_cold at 83.0 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
+Both planted faults of the main configuration were caught in the CI run of ee1db6c (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model now charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, which brought the DC agreement from 0.60 to 0.82% to 0.09 to 0.32% of full scale. Open items are listed in `signoff/pending`: the long whole-driver benches still misplace the sample, so drive's edge_to_sample_ns is not yet comparable with the model's; one whole-driver run takes over 4 CPU-minutes; the longer runs were made with the earlier clock generator and are not rerun; the en-release power spread is 0.310 mW against 0.2 mW; and at ff_cold with en tied high the lock flag rises before the sample has locked. A -6 dBFS, 5 kHz sine on the transistors reads its in-band error 26 to 30 dB above the loop model's on the same record (`make sine`), so the model's SNDR is not yet a figure of the transistors. The loop model puts ff_cold at 83.0 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
 
 ## Ports
 
@@ -97,7 +97,7 @@ The project needs these tools, which it does not install itself:
 | `circuits/` | one SPICE subcircuit a block; `integ1`, `integ2` and `calmloop` only connect leaves |
 | `layout/` | one Magic script per drawn block (ota1, sc1) and the script that folds the extracted fingers |
 | `crossings/` | configuration of the crossings of the ranges, run by `make crossings` and never by CI |
-| `benches/` | ngspice decks; `driver.inc`, `driver_run.inc` and `driver_meas.inc` are the whole-driver harness |
+| `benches/` | ngspice decks; `driver.inc` and `driver_meas.inc` are the whole-driver harness |
 | `model/` | loop model and its bench, agreement bench, measures, longer runs and error budget, behavioural loop and coefficients |
 | `signoff/` | sign-off configurations (the whole driver, and ota1 and sc1 with DRC and LVS), the locked limits and the pending list |
 | `tests/` | tests of the Python code and of the measurement lines; `tests/cases/` holds their input decks and `tests/faults/` the planted faults |

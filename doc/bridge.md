@@ -82,4 +82,4 @@ The `deadtime` bench takes 14 to 16 s of CPU time on one thread per corner with 
 
 ## 5. Open items
 
-The shortest dead time leaves only 0.15 ns over the 2 ns row, at ff with high R and C, and the longest (3.9 ns at ss_hot) is the shortest found with this topology. The whole-driver benches run at reltol 5e-4 and trtol 1, which the timing chains of the clock generator need (design notes, section 2.9), and at chgtol 1e-13, which the keeper flip-flops allow (section 2.5). The `run` falling case and the en-low hold are not part of a sign-off bench.
+The shortest dead time leaves only 0.15 ns over the 2 ns row, at ff with high R and C, and the longest (3.9 ns at ss_hot) is the shortest found with this topology. The whole-driver benches run at reltol 1e-3 and trtol 10, which the keeper flip-flops allow (design notes, section 2.5). With reltol 5e-4 and trtol 1, which the sample's timing chains need, the whole driver stops on a time step too small at a soft edge at ss_hot (section 2.9). The `run` falling case and the en-low hold are not part of a sign-off bench.

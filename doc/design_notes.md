@@ -237,9 +237,9 @@ Circuit variants were run to make the events sharp enough for looser settings. N
 
 A regenerative pull-up flips the ramp node within one step, and the step is accepted whatever the node's size, so it did not help. With the regenerative variant and with the 0.5 pF variant the reference itself stopped on a time step too small at the filter node (ln_b) in the first periods. The best variant, 55 fF on every detecting node, reached 0.12 ns at trtol 1 and 3.5 times the iterations of the harness, which is the starting point of section 2.9.
 
-### 2.9 Loaded timing chains and the settings kept
+### 2.9 Loaded timing chains
 
-Every node of the sample, delay, lock, launch and reset-pulse chains of the clock generator now carries 55 fF (a 5 um MIM square), with 4/8 second stages, and the whole-driver settings of `benches/driver.inc` are reltol 5e-4 and trtol 1 with chgtol 1e-13, bypass and the 5 ns ceiling. The table below gives the sampletime bench (64 periods at 0.42 V, periods 24 to 63 each timed from its own clock rise) on the loaded chains before they were retimed, with the Newton iterations of the whole run at tt. The harness row of the unloaded circuit is the CI run of c817cea at ss_cold and ff_cold.
+Every node of the sample, delay, lock, launch and reset-pulse chains of the clock generator now carries 55 fF (a 5 um MIM square), with 4/8 second stages, and the sampletime bench runs at reltol 5e-4 and trtol 1 with the harness's chgtol 1e-13, bypass and 5 ns ceiling. The table below gives the sampletime bench (64 periods at 0.42 V, periods 24 to 63 each timed from its own clock rise) on the loaded chains before they were retimed, with the Newton iterations of the whole run at tt. The harness row of the unloaded circuit is the CI run of c817cea at ss_cold and ff_cold.
 
 | Circuit and settings | tt (ns) | ss_cold (ns) | ff_cold (ns) | iterations |
 |---|---|---|---|---|
@@ -249,7 +249,7 @@ Every node of the sample, delay, lock, launch and reset-pulse chains of the cloc
 | loaded, trtol 1 and a 1 ns ceiling | 0.094 | 0.121 | 0.244 | 232 635 |
 | loaded, trtol 1 and chgtol 1e-14 | - | - | 0.123 | 337 013 at ff_cold |
 | loaded, trtol 0.5 | 0.062 | 0.065 | 0.097 | 267 395 |
-| loaded, reltol 5e-4 and trtol 1 (kept) | 0.040 | 0.065 | 0.086 | 271 602 |
+| loaded, reltol 5e-4 and trtol 1 (sampletime bench) | 0.040 | 0.065 | 0.086 | 271 602 |
 | unloaded, tight reference | 0.003 | - | 0.003 (gear) | 573 704 |
 
 At trtol 1 the fire time followed the control voltage at the clock rise by 0.67 ns/mV at tt and 0.89 ns/mV at ff_cold, so 0.04 to 0.15 ns of the spread came through ctl and 0.06 to 0.15 ns from the ramp detectors themselves. ctl moved most in the few nanoseconds of the charge pump, where the threshold time of the lock ramp sets the charge. A 19 pF control capacitor with six times the pump current, which keeps the loop gain, read 0.078 ns at tt and 0.22 ns at ss_cold, and at ff_cold it needed 25 periods to slew from its preset, so it was dropped. Time-step probes in the harness were tried as well: voltage-controlled switches on an isolated node, whose truncation limit shortens the steps as their control nears its threshold. On the detector outputs, which jump inside one step, they did nothing (4.76 ns). A ladder of 21 thresholds on each ramp read 1.15 ns at 2.4 times the iterations of the harness. The harness has no probes.
@@ -278,15 +278,30 @@ The retimed circuit was checked against the tight reference at tt, ss_cold and f
 
 The tight reference of section 2.8 stopped on a time step too small at the filter node ln_b at ss_cold and ff_cold, so those corners use the same tolerances with gear integration.
 
-The kept settings cost 4.3 times the iterations of the harness over the 64 periods of the bench, and about 5 times in the running periods. The long benches (drive, idle, agree) therefore run the first 120 periods after en, which only bring the filter and the loop to their steady state, at reltol 1e-3 and trtol 10, and switch to the kept settings with ngspice's `option` command eight periods before their window (`benches/driver_run.inc`). The same switch after period 20 of the sampletime bench gave a spread of 0.047 ns over periods 24 to 63 at tt on the loaded chains.
+These settings cost 4.3 times the iterations of the harness over the 64 periods of the bench, and about 5 times in the running periods. To afford them in the long benches (drive, idle, agree), their first 120 periods after en, which only bring the filter and the loop to their steady state, ran at the harness's settings, and ngspice's `option` command switched to reltol 5e-4 and trtol 1 eight periods before the window. The same switch after period 20 of the sampletime bench gave a spread of 0.047 ns over periods 24 to 63 at tt. With it, `signoff sim` on the working tree gave at tt 3.036 V/V, 50.20 mW and 82.38% in drive's single run (edge_to_sample_ns 90.911 over ten edges, which lie within 0.02 ns of each other), 6.20 mW in idle (6.09 mW before, the 55 fF loads and the 4/8 stages draw about 26 uA more), and at ff_cold an agreement of 0.170% of full scale (0.321% before). Each run took 940 to 1030 s of CPU with six to ten simulations beside it.
 
-With the retimed circuit and these benches, `signoff sim` on the working tree before commit gave at tt 3.036 V/V, 50.20 mW and 82.38% in drive's single run (edge_to_sample_ns 90.911 over ten edges, which lie within 0.02 ns of each other), 6.20 mW in idle (6.09 mW before, the 55 fF loads and the 4/8 stages draw about 26 uA more), and at ff_cold an agreement of 0.170% of full scale (0.321% before). Each run took 940 to 1030 s of CPU with six to ten simulations beside it.
+At ss_hot the same runs stopped on a time step too small one period after the switch, at a soft bridge edge 21 ns after the clock rise (drive at 0.4175 V and agree at -0.4 and +0.4 V, 24.63 to 25.41 us), so the clean-clone CI run of ac33bdb was stopped. The drive deck at ss_hot was then run to 30 us with one change at a time. Every variant stopped at 24.63 to 25.61 us.
+
+| Variant at ss_hot (switch at 24.44 us unless named) | stopped at (us) | trouble node |
+|---|---|---|
+| reltol 5e-4, trtol 1, tight from the start | 12.52 | ln_b |
+| reltol 1e-3, trtol 0.5 | 24.63 | ln_b |
+| reltol 2.5e-4, trtol 2 | 24.63 | ln_b |
+| reltol 5e-4 in the warm-up too, trtol 10 to 1 | 24.83 | ln_b |
+| switch 0.1 us later | 24.63 | ln_b |
+| gear integration, reltol 5e-4, trtol 2.5 | 24.83 | ln_b |
+| itl4 100, abstol 1e-10, both, xmu 0.45, no bypass | 24.63 to 24.83 | ln_b |
+| 1 ns ceiling | 24.63 | ln_b |
+| 1 pF from each filter node to ground (bench) | 24.83 | lfn#branch |
+| 100 kohm across each filter inductor (bench) | 25.61 | source of xbr.xhb6n |
+
+The filter nodes only carry the trouble. With the inductors shunted it moved into the low-side switch of the bridge, where an earlier note (section 2.5) found a soft edge driving the node 1.5 to 1.8 V past vddp into a body diode. Tight truncation at that edge is what stops the run, whichever integration or Newton setting is used, and the cause in the bridge was not found in the time of this work. The long benches and the longer runs therefore keep the harness's settings and still misplace the sample by up to about 6 ns from period to period, and `sample_timing_agreement` in `signoff/pending` stands for that. The sampletime bench holds the spread at its three corners, where the settings run through.
 
 ## 3. Longer runs
 
 The longer runs are make targets outside CI. Their results are recorded here, with the run that made them. ota1 and sc1 are extracted in all of them and the other blocks are schematics, unless a line says otherwise.
 
-Every run of this section was made with the earlier whole-driver settings (reltol 1e-3, trtol 10), which misplaced the sample from period to period, and with the clock generator before its timing chains were loaded (section 2.9). None has been rerun since, and `signoff/pending` lists them (`longer_runs`).
+Every run of this section was made with the harness's settings (reltol 1e-3, trtol 10), which misplace the sample from period to period, and with the clock generator before its timing chains were loaded (section 2.9). None has been rerun since, and `signoff/pending` lists them (`longer_runs`).
 
 **Clock stop** (`make clock-stop`, bench clockstop at ff_cold, ss_hot and ss_cold). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. The table below gives the tree before the lock flag (ff_cold and ss_hot) and, for ff_cold and ss_cold, the runs with the flag, `signoff sim signoff/calmloop.toml clockstop --corner ff_cold` and `--corner ss_cold`. ss_hot was not run with the flag.
 
