@@ -187,6 +187,8 @@ The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 5
 
 `.ci/run` of e881260 (the lock flag, Cl and t_fb in the model, the sampletime bench) in a clean clone with an empty HOME took 19 min 30 s of wall time and 100 CPU-minutes and ended SIGNOFF FAIL: the model bench's block runs still started two periods after the first clock and found no running loop behind the lock flag, so the model, agree and loop-coefficient rows and the model fault had no figure. The block runs now start 12 periods later (`LOCK_WAIT` in `model/bench.py`). `.ci/run` of 1d8e19b took 35 min 36 s of wall time, with one longer transistor run beside it for most of that, and ended SIGNOFF FAIL again, because the model bench at ss_hot, now 12 periods longer in each of its three block runs, ran past its 10-minute limit, which also left the model fault without its row; every other row was met except sample_spread (listed), with agree at 0.190, 0.092, 0.107 and 0.321% of full scale at tt, ss_hot, ss_cold and ff_cold. The limit is now 30 minutes. ff_cold misses the 0.25% that the model's new charge term aimed at, and its cause was not analysed.
 
+`.ci/run` of ac33bdb (the loaded timing chains, with the tight settings in the long benches) was stopped after 37 minutes, when drive and agree at ss_hot had stopped on a time step too small (section 2.9). `.ci/run` of 4f5dc95 in a clean clone with an empty HOME, with two transistor sine runs of the longer runs beside it for the whole time, took 42 min 25 s of wall time and 227 CPU-minutes and ended SIGNOFF PASS for all three configurations, with 129 tests passed. The spec check of the main configuration took 2168 s and its planted faults 296 s. Every row was met, sample_spread at 0.048, 0.065 and 0.077 ns at tt, ss_cold and ff_cold, and agree at 0.116, 0.207, 0.118 and 0.223% of full scale at tt, ss_hot, ss_cold and ff_cold, within the 0.25% aimed at. The model bench read sndr_db 85.29, 86.45, 86.82 and 82.44 dB and psrr_217_db 87.6, 96.0, 93.5 and 92.1 dB at the same corners.
+
 ### 2.7 Whole-driver run alone
 
 One idle run at tt (`/usr/bin/time -v signoff sim signoff/calmloop.toml idle --corner tt`, nothing else running) took the CPU times below. The machine's single-thread speed falls when other cores are busy: the same 45-period profile took 43.1 s alone and 48.1 s with six simulations beside it, so only runs alone are compared.
@@ -278,7 +280,7 @@ The retimed circuit was checked against the tight reference at tt, ss_cold and f
 
 The tight reference of section 2.8 stopped on a time step too small at the filter node ln_b at ss_cold and ff_cold, so those corners use the same tolerances with gear integration.
 
-These settings cost 4.3 times the iterations of the harness over the 64 periods of the bench, and about 5 times in the running periods. To afford them in the long benches (drive, idle, agree), their first 120 periods after en, which only bring the filter and the loop to their steady state, ran at the harness's settings, and ngspice's `option` command switched to reltol 5e-4 and trtol 1 eight periods before the window. The same switch after period 20 of the sampletime bench gave a spread of 0.047 ns over periods 24 to 63 at tt. With it, `signoff sim` on the working tree gave at tt 3.036 V/V, 50.20 mW and 82.38% in drive's single run (edge_to_sample_ns 90.911 over ten edges, which lie within 0.02 ns of each other), 6.20 mW in idle (6.09 mW before, the 55 fF loads and the 4/8 stages draw about 26 uA more), and at ff_cold an agreement of 0.170% of full scale (0.321% before). Each run took 940 to 1030 s of CPU with six to ten simulations beside it.
+These settings cost 4.3 times the iterations of the harness over the 64 periods of the bench, and about 5 times in the running periods. To afford them in the long benches (drive, idle, agree), their first 120 periods after en, which only bring the filter and the loop to their steady state, ran at the harness's settings, and ngspice's `option` command switched to reltol 5e-4 and trtol 1 eight periods before the window. The same switch after period 20 of the sampletime bench gave a spread of 0.047 ns over periods 24 to 63 at tt. With it, `signoff sim` on the working tree gave at tt 3.036 V/V, 50.20 mW and 82.38% in drive's single run (edge_to_sample_ns 90.911 over ten edges, which lie within 0.02 ns of each other), 6.20 mW in idle (6.09 mW before, the 55 fF loads and the 4/8 stages draw about 26 uA more), and at ff_cold an agreement of 0.170% of full scale (0.321% before). Each run took 940 to 1030 s of CPU with six to ten simulations beside it. The model bench of the CI run of 4f5dc95 puts the hard edge 90.698 ns before the sample at tt, 0.21 ns short of that drive run. The drive runs of that CI run, at the harness's settings, read 90.74, 92.33, 92.07 and 88.08 ns at tt, ss_hot, ss_cold and ff_cold against the model's 90.70, 92.75, 92.75 and 89.00 ns, but their ten edges lie 4.9, 4.4, 4.2 and 2.7 ns apart, so those averages say little.
 
 At ss_hot the same runs stopped on a time step too small one period after the switch, at a soft bridge edge 21 ns after the clock rise (drive at 0.4175 V and agree at -0.4 and +0.4 V, 24.63 to 25.41 us), so the clean-clone CI run of ac33bdb was stopped. The drive deck at ss_hot was then run to 30 us with one change at a time. Every variant stopped at 24.63 to 25.61 us.
 
