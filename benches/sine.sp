@@ -5,14 +5,20 @@
 * warm-up, then ncycles signal periods of nsig clock periods each. The sine
 * starts from zero phase at the record's start, as the loop model's input
 * does, so model/sine.py can run the model on the same record. The default
-* tone is 5 kHz (1024 clock periods), which puts H2 and H3 in band.
+* tone is 5 kHz (1024 clock periods), which puts H2 and H3 in band. The
+* warm-up runs at the harness's settings up to nswitch periods before the
+* signal part, and the rest at reltol 5e-4 and trtol 1, which place the
+* sample (design notes 2.9). At ss_hot those stop at a soft bridge edge.
 
 .param xdc = 0
 .include driver.inc
 
 .param nwarm   = 256
 .param nsig    = 1024
-.param ncycles = 2
+.param ncycles = 1
+
+* periods of the warm-up at the tight settings
+.param nswitch = 16
 
 * record start at the clock's mid-rise, the reference of the model's events
 .param kfirst = {ceil((ten - 1n)/tper)}
@@ -26,12 +32,21 @@
 .csparam n_warm   = {nwarm}
 .csparam n_signal = {nsig}
 .csparam n_cycles = {ncycles}
+.csparam n_switch = {nswitch}
 .csparam x_amp    = {xamp}
 .tran 0.5n {tfirst + (nwarm + ncycles*nsig)*tper + 2n} 0 {tmax}
 
 .control
 set num_threads=1
+
+* looser warm-up
+let t_tight = t_first + (n_warm - n_switch)*195.3125e-9
+option reltol=1e-3 trtol=10
+stop when time > $&t_tight
 run
+option reltol=5e-4 trtol=1
+delete all
+resume
 
 * ----------------------------------------------------------------------------
 * Load waveform

@@ -231,7 +231,11 @@ The last column names the run that covers it and its state in this cut.
      - A -6 dBFS sine whose second and third harmonics fall in band runs
        on the transistors and on the model with the same corner's block
        parameters, and one script reduces both to per-period load means.
-     - ``make sine`` at tt and ss_hot (design notes, section 3).
+     - ``make sine`` at tt and ss_hot (design notes, section 3). With
+       the settings that place the sample, the transistors at tt lie within
+       the model's spread over its seeds (in-band error -79.8 dBc against
+       -71.2 to -88.3 dBc). ss_hot stops at a soft bridge edge with those
+       settings.
    * - 16
      - The model's gain was 1.1 to 1.3% below the transistors' at every
        corner (agree 0.60 to 0.82% of full scale, all one sign).

@@ -35,7 +35,7 @@ The figures below come from `.ci/run` of commit 4f5dc95 in a clean clone with an
 | spread of the sample over 40 periods of the whole driver | at most 0.1 ns | 0.048 to 0.077 ns | tt, ss_cold, ff_cold | transistors |
 | stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 86.45 dB, 87.6 to 96.0 dB | ss_hot, all four | loop model |
 
-Every row of the main configuration is met at the corners it names, both planted faults are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The run ended SIGNOFF PASS for all three configurations, with 129 tests passed, in 42 min 25 s of wall time and 227 CPU-minutes on 8 cores, with two longer transistor runs beside it for the whole time, which misses the 30 minutes aimed at. The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, and the DC agreement is within the 0.25% of full scale aimed at, at every corner. Open items are listed in `signoff/pending`: the long whole-driver benches still misplace the sample, so drive's edge_to_sample_ns is not yet comparable with the model's (a drive run at tt with the sampletime bench's settings read 90.911 ns against the model's 90.698); one whole-driver run takes over 4 CPU-minutes, and about five times that at the settings that place the sample; the en-release power spread (0.310 mW against 0.2 mW) and the ff_cold power-up were measured with the clock generator before its timing chains were loaded, and none of the longer runs has been rerun. The loop model puts ff_cold at 82.4 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
+Every row of the main configuration is met at the corners it names, both planted faults are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The run ended SIGNOFF PASS for all three configurations, with 129 tests passed, in 42 min 25 s of wall time and 227 CPU-minutes on 8 cores, with two longer transistor runs beside it for the whole time, which misses the 30 minutes aimed at. The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, and the DC agreement is within the 0.25% of full scale aimed at, at every corner. Open items are listed in `signoff/pending`: the long whole-driver benches still misplace the sample, so drive's edge_to_sample_ns is not yet comparable with the model's (a drive run at tt with the sampletime bench's settings read 90.911 ns against the model's 90.698); one whole-driver run takes over 4 CPU-minutes, and about five times that at the settings that place the sample; the en-release power spread (0.310 mW against 0.2 mW) and the ff_cold power-up were measured with the clock generator before its timing chains were loaded, and none of the longer runs has been rerun. A -6 dBFS, 5 kHz sine on the transistors at tt, with the settings that place the sample over one signal period, reads its in-band error at -79.8 dBc against -71.2 to -88.3 dBc for the loop model over 16 seeds on the same record (`doc/design_notes.md`, section 3); with the harness's settings it read 25 dB worse, and at ss_hot the tight settings stop at the soft bridge edge. The loop model puts ff_cold at 82.4 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
 
 ## Ports
 

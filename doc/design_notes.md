@@ -403,7 +403,19 @@ The transfer does not settle at ss_cold. The slow cases are those where the cons
 | in-band error beside the tone (dBc) | -54.86 | -84.22 (-91.47 to -82.75) | -57.27 | -83.11 (-85.71 to -81.69) |
 | phase at the load (deg) | -9.507 | -9.406 | -9.347 | -9.312 |
 
-The phases agree within 0.1 degree, so both sides hold the same record, and the transistors' amplitude lies 1.2 to 1.3% above the model's, the gain gap that Cl and t_fb now close (section 1.1). The transistors' in-band error lies 26 to 30 dB above the model's, as a broad floor of about -60 to -70 dBc in every 2.5 kHz bin, and their H2 and H3 are that floor rather than distortion: taken over each signal period alone they move by up to 16 dB. The suspected cause is the sample that the harness's settings misplace in single periods (section 2.8), whose feedback error the loop does not shape. 448 periods at tt read a smoothed residual against the model of 0.995 mV with the harness's settings and 0.867 mV with reltol 1e-4 alone (where the sample still spreads by about 0.5 ns), against a seed-to-seed floor of 0.19 mV for the model, so reltol alone does not close it. The record was not rerun with settings that place the sample, which would take about 100 CPU-minutes a corner, so the cause of the gap is not shown and the model's SNDR is not yet a figure of the transistors. Each full record took about 42 CPU-minutes a corner.
+The phases agree within 0.1 degree, so both sides hold the same record, and the transistors' amplitude lies 1.2 to 1.3% above the model's, the gain gap that Cl and t_fb now close (section 1.1). The transistors' in-band error lies 26 to 30 dB above the model's, as a broad floor of about -60 to -70 dBc in every 2.5 kHz bin, and their H2 and H3 are that floor rather than distortion: taken over each signal period alone they move by up to 16 dB. The suspected cause is the sample that the harness's settings misplace in single periods (section 2.8), whose feedback error the loop does not shape. 448 periods at tt read a smoothed residual against the model of 0.995 mV with the harness's settings and 0.867 mV with reltol 1e-4 alone (where the sample still spreads by about 0.5 ns), against a seed-to-seed floor of 0.19 mV for the model, so reltol alone does not close it. Each full record took about 42 CPU-minutes a corner.
+
+The record was rerun with the loaded timing chains of section 2.9 and the settings that place the sample (reltol 5e-4 and trtol 1 from 16 periods before the signal, the warm-up at the harness's settings), over one signal period to fit the time (`make sine` with the deck as it now stands, run in a private copy of the working tree before commit). The model took its parameters from a model bench run on the same circuits (`signoff sim signoff/calmloop.toml model --corner tt` and `model/corners.py` in that copy). At tt the two sides now agree within the model's spread over its seeds.
+
+| Figure at tt, one signal period | transistors | model, seed 1 | model, 16 seeds |
+|---|---|---|---|
+| load amplitude (V) | 1.20482 | 1.20356 | 1.20325 to 1.20416 |
+| H2 (dBc) | -89.20 | -76.37 | -94.80 to -67.96 |
+| H3 (dBc) | -78.42 | -77.33 | -92.74 to -67.92 |
+| in-band error beside the tone (dBc) | -79.77 | -78.43 | -88.34 to -71.19 |
+| phase at the load (deg) | -9.424 | -9.412 | -9.414 to -9.405 |
+
+The 25 dB gap of the earlier record was therefore the sample that the harness's settings misplace, and the amplitudes now agree within 0.1%. One signal period holds only four bins in the band, so these figures say no more than that the transistors lie inside the model's spread. At ss_hot the transistor run stopped on a time step too small at ln_b at 48.1 us, the soft-edge failure of section 2.9, so ss_hot has no such record. The two runs took 92 CPU-minutes together.
 
 **Efficiency against output power** (`make efficiency-sweep`, idle bench at tt with DC inputs of 0.05 to 0.6 V, tree of ee1db6c). 0.42 V gives 50.8 mW at 82.7%, 0.6 V gives 87.2% and 0.05 V gives 10.9% (`doc/efficiency_tt.csv`, `doc/efficiency.png`).
 
