@@ -296,8 +296,9 @@ At ss_hot the same runs stopped on a time step too small one period after the sw
 | 1 ns ceiling | 24.63 | ln_b |
 | 1 pF from each filter node to ground (bench) | 24.83 | lfn#branch |
 | 100 kohm across each filter inductor (bench) | 25.61 | source of xbr.xhb6n |
+| xmu 0 (the trapezoidal rule fully damped) | ran through to 30 us | - |
 
-The filter nodes only carry the trouble. With the inductors shunted it moved into the low-side switch of the bridge, where an earlier note (section 2.5) found a soft edge driving the node 1.5 to 1.8 V past vddp into a body diode. Tight truncation at that edge is what stops the run, whichever integration or Newton setting is used, and the cause in the bridge was not found in the time of this work. The long benches and the longer runs therefore keep the harness's settings and still misplace the sample by up to about 6 ns from period to period, and `sample_timing_agreement` in `signoff/pending` stands for that. The sampletime bench holds the spread at its three corners, where the settings run through.
+The filter nodes only carry the trouble. With the inductors shunted it moved into the low-side switch of the bridge, where an earlier note (section 2.5) found a soft edge driving the node 1.5 to 1.8 V past vddp into a body diode. Tight truncation at that edge is what stops the run, and the cause in the bridge was not found in the time of this work. Only xmu 0, which damps the trapezoidal rule fully, ran through it, but in the sampletime bench it misplaces the sample itself: spreads of 0.098, 0.147 and 0.086 ns at tt, ss_cold and ff_cold, and every period 0.13 to 0.23 ns (tt) and 0.19 to 0.33 ns (ss_cold) early against the tight reference, with lnch 0.07 to 0.18 ns early. It was found at the end of this work and is a lead for the next attempt, with a smaller trtol. The long benches and the longer runs therefore keep the harness's settings and still misplace the sample by up to about 6 ns from period to period, and `sample_timing_agreement` in `signoff/pending` stands for that. The sampletime bench holds the spread at its three corners, where the settings run through.
 
 ## 3. Longer runs
 
