@@ -19,7 +19,7 @@ set num_threads=1
 * gain run
 let t_from = 26e-6
 let t_to   = 51e-6
-run
+.include driver_run.inc
 .include driver_meas.inc
 let x_first = 0.4175
 let gain_vv = vload_dc_v / x_first
@@ -39,7 +39,7 @@ repeat 2
   set x_run  = "$&x_next"
   alterparam xdc = $x_run
   reset
-  run
+  .include driver_run.inc
   .include driver_meas.inc
   let runs = $runs + 1
   set runs = "$&runs"

@@ -9,17 +9,17 @@
 .include ../circuits/integ2.spice
 .include ../circuits/calmloop.spice
 
-* Solver: the block benches run at reltol 1e-4, which makes a whole-driver run
-* 2.6 times slower than 1e-3. chgtol 1e-13 is safe only because the launch and
-* run flip-flops hold their nodes with keepers. With the clocked feedback they
-* had before, the launch flip-flop kept its old decision in 26 of 38 periods at
-* ff_cold when the lnch edge was crossed in one step. trtol 10 moves gain and
-* load power by less than 0.01% against trtol 2 (trtol 1 stopped on a time
-* step too small at a soft bridge edge). At trtol 20 the gain fell by 0.13%, and the comparator latch flipped at the end of a strobe in one period
-* of 58 at ss_cold and at ff_cold. KLU and device bypass, which skips the model
-* of every transistor whose terminals did not move, save time. The quiet part
-* of each period runs at the 5 ns ceiling.
-.option reltol=1e-3 klu trtol=10 chgtol=1e-13 bypass=1
+* Solver: the delay-locked sample needs a small truncation limit. At the
+* settings used before (reltol 1e-3, trtol 10) a whole ramp or detector
+* transition passed inside one 5 ns step, and the sample moved by up to 6.7 ns
+* from period to period. At reltol 2.5e-4 and trtol 1 the sample moves by
+* 0.04 to 0.07 ns over 40 periods at every corner and lies within 0.06 ns of a
+* tight reference in each period; reltol 5e-4 read 0.074 to 0.108 ns at
+* ff_cold with the input moved by 0.1 uV (design notes 2.10). chgtol 1e-13
+* holds only because every node of the timing chains carries 55 fF and the
+* launch and run flip-flops hold their nodes with keepers. KLU and device
+* bypass save time. driver_run.inc runs the warm-up of the long benches looser.
+.option reltol=2.5e-4 klu trtol=1 chgtol=1e-13 bypass=1
 .param tmax = 5n
 
 .param tper  = 195.3125n

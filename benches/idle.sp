@@ -10,7 +10,7 @@
 set num_threads=1
 let t_from = 26e-6
 let t_to   = 51e-6
-run
+.include driver_run.inc
 .include driver_meas.inc
 let power_mw        = p_supply_w * 1e3
 let cm_excursion_mv = cm_exc_v * 1e3

@@ -11,11 +11,7 @@
 .param xdc   = 0.42
 .include driver.inc
 
-* The harness's settings misplace the sample by up to 6.7 ns from period to
-* period. These place it within 0.06 ns of a tight reference at tt, ss_cold
-* and ff_cold (design notes 2.9), but stop on a time step too small at a soft
-* bridge edge at ss_hot, so the long benches keep the harness's.
-.option reltol=5e-4 trtol=1
+* The whole run is at driver.inc's settings, with no looser warm-up.
 
 .param nper  = 64
 .save v(xdut.lnch)

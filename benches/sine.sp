@@ -6,9 +6,9 @@
 * starts from zero phase at the record's start, as the loop model's input
 * does, so model/sine.py can run the model on the same record. The default
 * tone is 5 kHz (1024 clock periods), which puts H2 and H3 in band. The
-* warm-up runs at the harness's settings up to nswitch periods before the
-* signal part, and the rest at reltol 5e-4 and trtol 1, which place the
-* sample (design notes 2.9). At ss_hot those stop at a soft bridge edge.
+* warm-up runs at reltol 1e-3 and trtol 10 up to nswitch periods before the
+* signal part, and the rest at driver.inc's settings, which place the sample
+* (design notes 2.10).
 
 .param xdc = 0
 .include driver.inc
@@ -44,7 +44,7 @@ let t_tight = t_first + (n_warm - n_switch)*195.3125e-9
 option reltol=1e-3 trtol=10
 stop when time > $&t_tight
 run
-option reltol=5e-4 trtol=1
+option reltol=2.5e-4 trtol=1
 delete all
 resume
 

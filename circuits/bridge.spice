@@ -151,12 +151,21 @@ xlb6p  gnb   yb2   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5 nf=2   a
 * H-bridge (vddp)
 * ----------------------------------------------------------------------------
 
-* 7600 um in 50 um fingers: 0.89 ohm at tt
-xpwa   outp  gpa   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=7600 l=0.5 nf=152 ad=2204   as=2204   pd=7688.16 ps=7688.16
-xpwb   outn  gpb   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=7600 l=0.5 nf=152 ad=2204   as=2204   pd=7688.16 ps=7688.16
-* 2400 um in 50 um fingers: 0.91 ohm at tt
-xnwa   outp  gna   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2400 l=0.5 nf=48  ad=696    as=696    pd=2427.84 ps=2427.84
-xnwb   outn  gnb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2400 l=0.5 nf=48  ad=696    as=696    pd=2427.84 ps=2427.84
+* Each switch is written as its 50 um fingers in parallel (m), each finger with
+* its share of the junctions (ad = as = 0.29 W, pd = ps = W + 0.58). The kit's
+* model puts a fixed body network of 50 ohm resistors (rbodymod 1) behind each
+* device, whatever its width, so one 152-finger device sees its drain diode
+* through about 25 ohm: at a soft edge the inductor current then drove the
+* node 1.5 to 1.8 V past the rail, into the reverse channel, and the run
+* stopped on a time step too small at ss_hot with tight tolerances. Per finger
+* the diode clamps as the drawn switch, with a body tie in every finger, would.
+* On-resistance is the same as with nf (design notes 1.4).
+* 152 fingers of 50 um, 7600 um: 0.89 ohm at tt
+xpwa   outp  gpa   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=1 m=152 ad=14.5 as=14.5 pd=50.58 ps=50.58
+xpwb   outn  gpb   vddp  vddp sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=1 m=152 ad=14.5 as=14.5 pd=50.58 ps=50.58
+* 48 fingers of 50 um, 2400 um: 0.91 ohm at tt
+xnwa   outp  gna   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 m=48  ad=14.5 as=14.5 pd=50.58 ps=50.58
+xnwb   outn  gnb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1 m=48  ad=14.5 as=14.5 pd=50.58 ps=50.58
 
 * ----------------------------------------------------------------------------
 * Hold divider, on while run is low

@@ -40,7 +40,7 @@ DRIVER_DECK = """.param xdc = %(xdc).6g
 set num_threads=1
 let t_from = %(t_from)g
 let t_to   = %(t_to)g
-run
+.include %(run)s
 .include %(meas)s
 echo "vload_dc_v = $&vload_dc_v"
 echo "cm_exc_v = $&cm_exc_v"
@@ -83,6 +83,7 @@ def transistor_runs(folder, header, netlist):
         text = bench.deck_text(name, DRIVER_DECK % {
             "xdc": level * FULL_SCALE, "driver": bench.ROOT / "benches" / "driver.inc",
             "meas": bench.ROOT / "benches" / "driver_meas.inc",
+            "run": bench.ROOT / "benches" / "driver_run.inc",
             "t_from": T_FROM, "t_to": T_TO}, header, netlist)
         deck = folder / ("agree_%s.sp" % name)
         deck.write_text(text)

@@ -81,6 +81,7 @@ The third run first trimmed the input from a power law through the last two runs
 12. In the control language, `compose` read a list such as `40e-3 -2e-3` as a subtraction, so negative values need parentheses, and vectors made after a second `tran` belong to that run's plot, so results are carried in the const plot.
 
 13. The launch flip-flop and the two run flip-flops held their state through clocked feedback gates. When the simulator crossed lnch in one step with chgtol 1e-13, the slave's hold path fought the master through the slave's input gate and the pair kept its old decision (26 of 38 periods at ff_cold, trtol 20). Each latch now holds its node with a weak keeper (0.42/2 um in the bridge, 1/4 um in clkgen), which misses no period at trtol 10 and chgtol 1e-13 at ss_cold and ff_cold, and the clock generator has 250 transistors instead of 266. The launch-to-output delay is 3.88 ns against 3.91 ns.
+14. With tight tolerances the whole driver stopped on a time step too small at a soft bridge edge at ss_hot, whatever the setting (section 2.9). The kit's 5 V models put a body network of fixed 50 ohm resistors (rbodymod 1, rbdb, rbsb, rbpb, rbpd and rbps all 50 ohm, not scaled with width) behind every device, so a 152-finger switch written as one device sees its drain diode through about 25 ohm. In an operating-point run at ss and 85 C, with the gate, source and body at 3 V and the drain 1 V above them, a 7600 um p switch conducted 22.5 mA written as one device with nf 152 and 214 mA written as 152 one-finger devices in parallel (m 152); at 1.5 V, 193 mA against 2.06 A. So at a soft edge the inductor current drove the node 1.5 to 1.8 V past the rail into the reverse channel. Each switch is now written as its 50 um fingers in parallel, with each finger's share of the junctions, as the drawn switch with a body tie in every finger conducts. In the deadtime bench (`signoff sim` on the working tree, against the CI run of 3336007) the on-resistance is unchanged (0.887 ohm p and 0.908 ohm n at tt), the smallest dead time reads 2.558, 3.204, 2.296 and 2.155 ns at tt, ss_hot, ss_cold and ff_cold (was 2.463, 2.897, 2.314 and 2.149) and the largest 3.22, 3.89, 3.221 and 2.745 ns (was 3.22, 3.912, 3.236 and 2.761), and the whole driver runs through ss_hot at the tight settings (section 2.10).
 
 ### 1.5 Bias, clock generator and comparator
 
