@@ -212,17 +212,17 @@ The last column names the run that covers it and its state in this cut.
      - high
      - Settings are trusted only after a period-by-period check of the
        sample, lnch and the hard edge against a tight reference (design
-       notes, sections 2.8 and 2.9). Every node of the timing chains
-       carries 55 fF, and the sampletime bench runs at reltol 5e-4 and
-       trtol 1. The long benches keep the looser settings, because with
-       the tight ones the whole driver stops at a soft bridge edge at
-       ss_hot, so their sample is still misplaced (listed in
-       ``signoff/pending`` as ``sample_timing_agreement``). The check is
-       repeated whenever a timing circuit changes.
-     - Bench ``sampletime`` and row ``sample_spread`` (0.1 ns) at tt,
-       ss_cold and ff_cold. Against the tight reference of the same
-       circuit every period lies within 0.06 ns (design notes,
-       section 2.9).
+       notes, sections 2.8 to 2.10). Every node of the timing chains
+       carries 55 fF. Each bridge switch is written as its fingers in
+       parallel, so that its body diodes clamp a soft edge as drawn, and
+       the whole driver then runs through every corner at reltol 2.5e-4
+       and trtol 1; the long benches reach those settings eight periods
+       before their window. The check is repeated whenever a timing
+       circuit changes.
+     - Bench ``sampletime`` and row ``sample_spread`` (0.1 ns) at all
+       four corners. Against the tight reference of the same circuit
+       every period lies within 0.043 ns at 0.42 V (design notes,
+       section 2.10).
    * - 15
      - No transistor run with a signal had been compared with the loop
        model on the same record, so the model's 86 dB was not yet a figure
@@ -234,8 +234,9 @@ The last column names the run that covers it and its state in this cut.
      - ``make sine`` at tt and ss_hot (design notes, section 3). With
        the settings that place the sample, the transistors at tt lie within
        the model's spread over its seeds (in-band error -79.8 dBc against
-       -71.2 to -88.3 dBc). ss_hot stops at a soft bridge edge with those
-       settings.
+       -71.2 to -88.3 dBc). ss_hot stopped at a soft bridge edge with
+       those settings; with the switches written per finger the whole
+       driver runs through ss_hot, and its sine has not been run yet.
    * - 16
      - The model's gain was 1.1 to 1.3% below the transistors' at every
        corner (agree 0.60 to 0.82% of full scale, all one sign).

@@ -24,12 +24,13 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 # Recorded corners
 # ----------------------------------------------------------------------------
 
-# tau_prefilter_t and edge_to_sample_ns as the model bench printed them
+# tau_prefilter_t and edge_to_sample_ns as the model bench printed them in the
+# run that the case files record (make model-corners at 13ab74a)
 PRINTED = {
-    "tt": (1.00888, 91.8124),
-    "ss_hot": (1.32091, 89.9541),
-    "ss_cold": (1.25257, 90.9341),
-    "ff_cold": (0.750733, 93.0706),
+    "tt": (1.00888, 90.743),
+    "ss_hot": (1.32091, 92.7875),
+    "ss_cold": (1.25257, 92.8611),
+    "ff_cold": (0.750733, 89.0167),
 }
 
 

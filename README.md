@@ -16,26 +16,26 @@ calmloop is a closed-loop class-D headphone driver for a 32 ohm earpiece, built 
 
 ## Results
 
-The figures below come from `.ci/run` of commit 4f5dc95 in a clean clone with an empty HOME. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The timing chains of the clock generator carry 55 fF on every node, and the sampletime bench runs at reltol 5e-4 and trtol 1, which place the sample, lnch and the hard edge within 0.06 ns of a tight reference in every period (`doc/design_notes.md`, section 2.9). The long whole-driver benches (drive, idle, agree) keep the looser settings, because with the tight ones the whole driver stops on a time step too small at a soft bridge edge at ss_hot, so their figures are averages over a sample that moves by up to about 5 ns from period to period (drive's ten hard edges lie 2.7 to 4.9 ns apart in their time to the sample).
+The figures below come from `.ci/run` of commit 13ab74a in a clean clone with an empty HOME. ota1 and sc1 are simulated from their extracted layouts (capacitance only, with the fingers of each transistor folded into one device) and every other block from its schematic; the SNDR, ripple and loop-coefficient rows come from the loop model with parameters from block runs at the same corner. The timing chains of the clock generator carry 55 fF on every node, each bridge switch is written as its fingers in parallel (so that the kit's fixed body network does not hold its drain diode off at a soft edge), and every whole-driver bench runs at reltol 2.5e-4 and trtol 1, the long ones after a warm-up of 120 periods at looser settings. Against a tight reference of the same circuit these place the sample, lnch and the hard edge within 0.043 ns in every period at all four corners (`doc/design_notes.md`, section 2.10), and drive's ten hard edges lie within 0.01 to 0.04 ns of each other in their time to the sample.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz, at the load | at least 85 dB at ss_hot | 86.45 dB | ss_hot | loop model |
+| SNDR at -6 dBFS, 1 kHz, at the load | at least 85 dB at ss_hot | 86.61 dB | ss_hot | loop model |
 | input-referred noise, 20 Hz to 20 kHz (estimate from `.noise` and kT/C) | at most 12 uVrms | 6.06 uVrms | ss_hot | extracted ota1 |
-| closed-loop gain at the load | 2.85 to 3.15 V/V | 2.975 to 3.121 V/V (3.034 at tt) | all four | transistors |
-| load power of the drive bench | 49.5 to 50.5 mW | 49.87 to 50.17 mW | all four | transistors |
-| efficiency at 50 mW into 32 ohm | at least 70% | 80.9 to 84.1% | all four | transistors |
-| idle supply power | at most 8 mW | 6.41 mW | tt | transistors |
-| DC agreement of model and transistors | at most 2% of FS | 0.12 to 0.22% | all four | model and transistors |
-| gate dead time | 2 to 12 ns | 2.149 to 3.912 ns | all four | schematic |
+| closed-loop gain at the load | 2.85 to 3.15 V/V | 2.964 to 3.116 V/V (3.035 at tt) | all four | transistors |
+| load power of the drive bench | 49.5 to 50.5 mW | 49.95 to 50.19 mW | all four | transistors |
+| efficiency at 50 mW into 32 ohm | at least 70% | 80.95 to 84.29% | all four | transistors |
+| idle supply power | at most 8 mW | 6.22 mW | tt | transistors |
+| DC agreement of model and transistors | at most 2% of FS | 0.14 to 0.20% | all four | model and transistors |
+| gate dead time | 2 to 12 ns | 2.155 to 3.890 ns | all four | schematic |
 | ota1 DC gain, phase margin | at least 66 dB, 60 deg | 78.9 to 85.8 dB, 63.7 to 65.3 deg | all four | extracted ota1 and sc1 |
 | output offset, 3 sigma of 30 seeds | -20 to 20 mV | -6.41 to 7.37 mV | tt | extracted ota1 and sc1 |
 | spread of the Cs and Cfb sample over 45 to 55% duty | at most 0.5 ns | 0.013 to 0.030 ns | all four | schematic |
 | run released after the lock flag, periods after lock | at least 1 | 2 to 8 | all four | schematic |
-| spread of the sample over 40 periods of the whole driver | at most 0.1 ns | 0.048 to 0.077 ns | tt, ss_cold, ff_cold | transistors |
-| stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 86.45 dB, 87.6 to 96.0 dB | ss_hot, all four | loop model |
+| spread of the sample over 40 periods of the whole driver | at most 0.1 ns | 0.023 to 0.040 ns | all four | transistors |
+| stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 86.61 dB, 92.1 to 95.8 dB | ss_hot, all four | loop model |
 
-Every row of the main configuration is met at the corners it names, both planted faults are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The run ended SIGNOFF PASS for all three configurations, with 129 tests passed, in 42 min 25 s of wall time and 227 CPU-minutes on 8 cores, with two longer transistor runs beside it for the whole time, which misses the 30 minutes aimed at. The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, and the DC agreement is within the 0.25% of full scale aimed at, at every corner. Open items are listed in `signoff/pending`: the long whole-driver benches still misplace the sample, so drive's edge_to_sample_ns is not yet comparable with the model's (a drive run at tt with the sampletime bench's settings read 90.911 ns against the model's 90.698); one whole-driver run takes over 4 CPU-minutes, and about five times that at the settings that place the sample; the en-release power spread (0.310 mW against 0.2 mW) and the ff_cold power-up were measured with the clock generator before its timing chains were loaded, and none of the longer runs has been rerun. A -6 dBFS, 5 kHz sine on the transistors at tt, with the settings that place the sample over one signal period, reads its in-band error at -79.8 dBc against -71.2 to -88.3 dBc for the loop model over 16 seeds on the same record (`doc/design_notes.md`, section 3); with the harness's settings it read 25 dB worse, and at ss_hot the tight settings stop at the soft bridge edge. The loop model puts ff_cold at 82.4 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
+Every row of the main configuration is met at the corners it names, both planted faults are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The run ended SIGNOFF PASS for all three configurations, with 129 tests passed, in 1 h 2 min 57 s of wall time and 430 CPU-minutes on 8 cores, with three tight reference runs beside it for its first half hour, which misses the 30 minutes aimed at: a whole-driver run at the settings that place the sample takes 16 to 18 CPU-minutes with that load beside it. The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, and the DC agreement is within the 0.25% of full scale aimed at, at every corner. Open items are listed in `signoff/pending`: drive's edge_to_sample_ns lies 0.20 to 0.33 ns above the model bench's (the model's block runs put lnch and the hard edge late, `doc/design_notes.md`, section 2.10); one whole-driver run takes over 4 CPU-minutes; at power-up with en tied high at ff_cold the lock count ends while the supply still ramps and the sample fires 46 ns early at run; the en-release power spread was measured with the clock generator before its timing chains were loaded, and of the longer runs only clock-stop (ff_cold and ss_cold, where the loop now starts only after lock, within 0.6 us of the filter's own settling) and power-up have been rerun at the present settings. A -6 dBFS, 5 kHz sine on the transistors at tt, over one signal period with the sample placed, reads its in-band error at -79.8 dBc against -71.2 to -88.3 dBc for the loop model over 16 seeds on the same record (`doc/design_notes.md`, section 3; made before the switches were written per finger); ss_hot has no such record yet. The loop model puts ff_cold at 82.5 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
 
 ## Ports
 

@@ -31,7 +31,7 @@ In the clkgen bench, sample_after_launch_d50_ns, _d45_ns and _d55_ns are the tim
 | nonoverlap34_ns | 5.11 | 6.80 | 6.28 | 3.81 |
 | idd_ua | 656.9 | 582.9 | 566.4 | 744.3 |
 
-Every node of the sample, delay, lock, launch and reset-pulse chains drives a 5 um MIM square (55 fF), with 4/8 um second stages. A node of a few fF can switch inside one time step of the whole-driver settings, which moved the sample by up to 6.7 ns from period to period, and with the loads the sampletime bench's settings (reltol 5e-4, trtol 1) place every event within 0.06 ns of a tight reference (`doc/design_notes.md`, sections 2.8 and 2.9). The loads are slower at the slow corners, so the sample stands 0.79 ns late against the target at ss_hot and 0.48 ns early at ff_cold, and the spread over duty fell to 0.01 to 0.03 ns. The table comes from that circuit. The crossings of the earlier circuit are not repeated here. The model bench of the CI run of 4f5dc95, which runs the clock generator with the first integrator at 50% duty, gives sndr_db at the load of 85.29, 86.45, 86.82 and 82.44 dB at tt, ss_hot, ss_cold and ff_cold, with t_a 107.43, 115.41, 112.90 and 101.60 ns after the clock rise.
+Every node of the sample, delay, lock, launch and reset-pulse chains drives a 5 um MIM square (55 fF), with 4/8 um second stages. A node of a few fF can switch inside one time step of the whole-driver settings, which moved the sample by up to 6.7 ns from period to period, and with the loads the whole-driver settings (reltol 2.5e-4, trtol 1) place every event within 0.043 ns of a tight reference at all four corners (`doc/design_notes.md`, sections 2.8 to 2.10). The loads are slower at the slow corners, so the sample stands 0.79 ns late against the target at ss_hot and 0.48 ns early at ff_cold, and the spread over duty fell to 0.01 to 0.03 ns. The table comes from that circuit. The crossings of the earlier circuit are not repeated here. The model bench of the CI run of 13ab74a, which runs the clock generator with the first integrator at 50% duty, gives sndr_db at the load of 85.58, 86.61, 86.82 and 82.46 dB at tt, ss_hot, ss_cold and ff_cold, with t_a 107.43, 115.41, 112.90 and 101.60 ns after the clock rise; the whole driver of the same run samples at 107.456 to 107.490, 115.450 to 115.473, 112.962 to 112.990 and 101.610 to 101.650 ns (sampletime bench).
 
 The loop adds about 70 uA at tt to idd_ua (44 uA before the chain loads), much of it through the threshold inverters while the ramps cross them slowly and in charging the 55 fF loads. Threshold inverters 4 um long save 24 uA at tt, but their longer delay moves the sample by about 9 ns and needs the sample cap and the delay node set again, which was not done.
 

@@ -27,7 +27,7 @@ The third run first trimmed the input from a power law through the last two runs
 **SNDR at the load: three recorded attempts on the sndr row.** The row asks for 85 dB at ss_hot at the load, at -6 dBFS and 1 kHz, from the loop model with block parameters.
 
 1. Cfb's own sampling edge. One prefilter sample a period weights an edge error by W(x), and the first cut sampled 65 ns after the hard edge (W = 1.13), which left 47 to 50 dB at the load. Cs and Cfb now sample on p3 until about 0.47 T after the hard edge. At ss_hot the sample fell 90.0 ns after the hard edge and the model gave 81.83 dB, with a dead-time residual of -83.7 dBc and 86.40 dB with fixed edges (`signoff sim signoff/calmloop.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2` at 5c9162a, ota1 and sc1 extracted).
-2. The shortest dead time (2.15 to 3.92 ns) and the sample placed from the measured edges. A sweep of the sample in 1 ns steps (`make model-measures`, block parameters of the run above in `tests/cases/model_corner_*.json`) put the best instant 93.0 ns after the hard edge at ss_hot, 3 ns after the one built: 86.24 dB there (-98.2 dBc), 86.06 and 84.60 dB at -1 and +1 ns, 83.98 and 82.18 dB at plus and minus 2 ns, 76.5 and 75.4 dB at plus and minus 6 ns. The row needs the sample within -1.5 and +0.8 ns of its best point. The best instant moves by 5.2 ns of launch-to-sample over the corners, and the clock duty alone moved the sample built by plus and minus 10 ns, which gave 70.1 and 74.4 dB at 45% and 55% duty at ss_hot (73.7 and 72.4 dB at tt).
+2. The shortest dead time (2.15 to 3.92 ns) and the sample placed from the measured edges. A sweep of the sample in 1 ns steps (`make model-measures`, block parameters of the run above, as then recorded in `tests/cases/model_corner_*.json`; the files hold the model run at 13ab74a since) put the best instant 93.0 ns after the hard edge at ss_hot, 3 ns after the one built: 86.24 dB there (-98.2 dBc), 86.06 and 84.60 dB at -1 and +1 ns, 83.98 and 82.18 dB at plus and minus 2 ns, 76.5 and 75.4 dB at plus and minus 6 ns. The row needs the sample within -1.5 and +0.8 ns of its best point. The best instant moves by 5.2 ns of launch-to-sample over the corners, and the clock duty alone moved the sample built by plus and minus 10 ns, which gave 70.1 and 74.4 dB at 45% and 55% duty at ss_hot (73.7 and 72.4 dB at tt).
 3. Measure 3, chosen on the model. (a) The sample at one fraction of T after lnch gave 86.27 dB at ss_hot at 0.5075 T but 84.50 dB with +1 ns of lock error, and 81.3 dB at tt and 78.4 dB at ff_cold; no single fraction serves every corner, because the best instant follows the prefilter's tau and the bridge's own delay. (b) Every bridge edge servoed to one delay gave 86.1 to 86.9 dB at ss_hot at 45 to 55% duty, but only with 0.2 ns rms per edge and under 0.1 ns of error correlated with the dead time (84.9 dB at 0.25 ns). A fit of the best instant over the four corners gave 86.9 ns + 0.045 tau after lnch, within 0.32 ns at every corner, and the model with that timing gave 85.95, 86.54, 87.01 and 82.98 dB at tt, ss_hot, ss_cold and ff_cold (84.90 dB at ss_hot with 1 ns early). That timing was built: a delay-locked ramp pair in clkgen fires a fixed fraction of T after each clock rise, whatever the duty, and a 158 um copy of the launch RC (poly into MIM, as the prefilter) adds the tau part. On the schematic the sample falls within 0.27 ns of that target at four corners and three duties and locks in 4 to 9 periods, and the model bench reads 85.97 dB at ss_hot (residual -96.8 dBc), 85.77 at tt, 86.75 at ss_cold and 83.02 at ff_cold. ff_cold stays at 83.0 dB even with fixed edges, because the quantization share of a 0.75 T prefilter decides there. It is not a row of the specification and is recorded as open.
 
 **The locked sample, first cut.** With a 9.5 um sample capacitor and 190 um of delay poly, the sample fell 102.8, 106.7 and 99.8 ns after lnch at tt, ss_hot and ff_cold against 95.8, 98.5 and 93.5 ns, and the corners spread 1.9 ns too wide. The poly is now 158 um and the sample capacitor a 9.285 um square. The phase detector is proportional only when the lock ramp fires early, and from the slow side the loop gains one pulse width of charge a period, which would take hundreds of periods. The control node is therefore preset to the fast end while the clock is absent, and lock takes 4 to 9 periods. The clkgen bench first checked p3 and p4 from the clock fall, which counted missing edges once p3 could end before the fall at 55% duty; the check is now anchored on consecutive rising edges. The two threshold inverters, driven by ramps of about 18 mV/ns, draw about 20 uA through each crossing; longer inverters would cut it but move the sample by about 9 ns, and are left for a later cut.
@@ -190,6 +190,8 @@ The kept settings missed no period at ss_cold (0.416 V) or ff_cold (0.43 V) in 5
 
 `.ci/run` of ac33bdb (the loaded timing chains, with the tight settings in the long benches) was stopped after 37 minutes, when drive and agree at ss_hot had stopped on a time step too small (section 2.9). `.ci/run` of 4f5dc95 in a clean clone with an empty HOME, with two transistor sine runs of the longer runs beside it for the whole time, took 42 min 25 s of wall time and 227 CPU-minutes and ended SIGNOFF PASS for all three configurations, with 129 tests passed. The spec check of the main configuration took 2168 s and its planted faults 296 s. Every row was met, sample_spread at 0.048, 0.065 and 0.077 ns at tt, ss_cold and ff_cold, and agree at 0.116, 0.207, 0.118 and 0.223% of full scale at tt, ss_hot, ss_cold and ff_cold, within the 0.25% aimed at. The model bench read sndr_db 85.29, 86.45, 86.82 and 82.44 dB and psrr_217_db 87.6, 96.0, 93.5 and 92.1 dB at the same corners.
 
+`.ci/run` of 3336007 on the project's CI machine ended with exit 2 after 1846 s, the failing item unseen (section 2.10); in a clean clone here, with one whole-driver run beside it for its last 20 minutes, it passed every row in 30 min 44 s of wall time and 195 CPU-minutes. `.ci/run` of 13ab74a (switches per finger, every whole-driver bench at reltol 2.5e-4 and trtol 1 after the looser warm-up, sample_spread at all four corners) in a clean clone with an empty HOME took 1 h 2 min 57 s of wall time and 430 CPU-minutes on 8 cores, with three tight reference runs of section 2.10 beside it for its first half hour, and ended SIGNOFF PASS for all three configurations, with 129 tests passed. The spec check of the main configuration took 3413 s and its planted faults 288 s. The three whole-driver benches set that time: agree took 2940 to 3303 s of CPU for its three runs at a corner, and drive at ss_hot, ss_cold and ff_cold needed two runs each.
+
 ### 2.7 Whole-driver run alone
 
 One idle run at tt (`/usr/bin/time -v signoff sim signoff/calmloop.toml idle --corner tt`, nothing else running) took the CPU times below. The machine's single-thread speed falls when other cores are busy: the same 45-period profile took 43.1 s alone and 48.1 s with six simulations beside it, so only runs alone are compared.
@@ -299,13 +301,66 @@ At ss_hot the same runs stopped on a time step too small one period after the sw
 | 100 kohm across each filter inductor (bench) | 25.61 | source of xbr.xhb6n |
 | xmu 0 (the trapezoidal rule fully damped) | ran through to 30 us | - |
 
-The filter nodes only carry the trouble. With the inductors shunted it moved into the low-side switch of the bridge, where an earlier note (section 2.5) found a soft edge driving the node 1.5 to 1.8 V past vddp into a body diode. Tight truncation at that edge is what stops the run, and the cause in the bridge was not found in the time of this work. Only xmu 0, which damps the trapezoidal rule fully, ran through it, but in the sampletime bench it misplaces the sample itself: spreads of 0.098, 0.147 and 0.086 ns at tt, ss_cold and ff_cold, and every period 0.13 to 0.23 ns (tt) and 0.19 to 0.33 ns (ss_cold) early against the tight reference, with lnch 0.07 to 0.18 ns early. It was found at the end of this work and is a lead for the next attempt, with a smaller trtol. The long benches and the longer runs therefore keep the harness's settings and still misplace the sample by up to about 6 ns from period to period, and `sample_timing_agreement` in `signoff/pending` stands for that. The sampletime bench holds the spread at its three corners, where the settings run through.
+The filter nodes only carry the trouble. With the inductors shunted it moved into the low-side switch of the bridge, where an earlier note (section 2.5) found a soft edge driving the node 1.5 to 1.8 V past vddp into a body diode. Tight truncation at that edge is what stops the run; the cause, the kit's fixed body network behind a switch written as one device, was found later (section 1.4, item 14, and section 2.10). Only xmu 0, which damps the trapezoidal rule fully, ran through it, but in the sampletime bench it misplaces the sample itself: spreads of 0.098, 0.147 and 0.086 ns at tt, ss_cold and ff_cold, and every period 0.13 to 0.23 ns (tt) and 0.19 to 0.33 ns (ss_cold) early against the tight reference, with lnch 0.07 to 0.18 ns early. It was found at the end of this work and is a lead for the next attempt, with a smaller trtol. The long benches and the longer runs therefore keep the harness's settings and still misplace the sample by up to about 6 ns from period to period, and `sample_timing_agreement` in `signoff/pending` stands for that. The sampletime bench holds the spread at its three corners, where the settings run through.
+
+### 2.10 Switches per finger and the tight settings in every whole-driver bench
+
+The CI run of 3336007 on the project's CI machine ended with exit 2 after 1846 s; the tail it printed shows only the ota1 and sc1 configurations (both SIGNOFF PASS), so the failing item of the main configuration was not seen. The same commit in a clean clone here, with one whole-driver run beside it for its last 20 minutes, passed every row in 30 min 44 s of wall time and 195 CPU-minutes, with sample_spread at 0.048, 0.065 and 0.077 ns at tt, ss_cold and ff_cold. The sampletime bench of that run was then repeated with the input moved by 0.1 uV or less, far below any effect on the loop, which moves only where the solver's steps fall:
+
+| Corner | input (V) | sample spread at reltol 5e-4, trtol 1 (ns) |
+|---|---|---|
+| tt | 0.42, 0.4200001, 0.4199999 | 0.048, 0.051, 0.052 |
+| ss_cold | 0.42, 0.4200001 | 0.065, 0.054 |
+| ff_cold | 0.42, 0.42000003, 0.4200001, 0.4199999 | 0.077, 0.078, 0.074, 0.108 |
+
+So at ff_cold the row had no margin against a change in the last bits of the arithmetic, and a machine whose library rounds differently can read over 0.1 ns. The settings were tightened rather than the row eased. On the circuit with the switches per finger (section 1.4, item 14), at ff_cold, with about eleven simulations beside each run:
+
+| Settings (with chgtol 1e-13, bypass, 5 ns ceiling) | sample spread at 0.42, 0.4199999 and 0.4200001 V (ns) | CPU (s) |
+|---|---|---|
+| reltol 5e-4, trtol 0.5 | 0.053, 0.063, 0.051 | 300 to 310 |
+| reltol 2.5e-4, trtol 1 (kept) | 0.040, 0.046, 0.036 | 310 |
+
+With the switches per finger, the tight reference (trap, reltol 1e-4, trtol 2, chgtol 1e-14, no bypass, 0.5 ns ceiling) runs through ss_hot, and so do the kept settings. Against the reference of the same circuit (gear at ss_cold and ff_cold, where the trap reference stops at ln_b), each period of the sampletime bench (periods 24 to 63, each timed from its own clock rise) lies as below. Each run is `signoff sim` of the sampletime bench on a private copy of the working tree, with the waveforms written out.
+
+| Corner | input | sample spread (ns) | sample against reference (ns) | lnch against reference (ns) | hard edge against reference (ns) |
+|---|---|---|---|---|---|
+| tt | 0.42 V | 0.034 | +0.000 to +0.033 | -0.008 to +0.001 | +0.002 to +0.006 |
+| ss_hot | 0.42 V | 0.023 | +0.014 to +0.036 | -0.006 to +0.003 | +0.004 to +0.012 |
+| ss_cold | 0.42 V | 0.028 | +0.022 to +0.043 | -0.004 to +0.002 | +0.002 to +0.007 |
+| ff_cold | 0.42 V | 0.040 | -0.004 to +0.025 | -0.006 to -0.000 | +0.004 to +0.005 |
+| tt | 0 V | 0.026 | +0.003 to +0.029 | -0.007 to +0.001 | +0.003 to +0.007 |
+| ss_hot | 0 V | 0.022 | +0.018 to +0.034 | -0.007 to +0.001 | +0.003 to +0.012 |
+| ff_cold | 0 V | 0.040 | -0.009 to +0.029 | -0.007 to -0.001 | +0.005 to +0.006 |
+
+ss_cold was not run at 0 V with this circuit. Every period lies within 0.043 ns of the reference, so the kept settings hold the 0.1 ns asked for with margin.
+
+The sampletime bench now runs at driver.inc's settings from the start, and its row holds at all four corners. drive, idle and agree run their first 120 periods after en at reltol 1e-3 and trtol 10 (`benches/driver_run.inc`) and switch to driver.inc's settings eight periods before their window. Before the change to reltol 2.5e-4, drive at ss_hot with that switch at reltol 5e-4 ran through both its runs (gain 3.11632 V/V, 49.94 mW, 82.75%, edge_to_sample_ns 93.053 with its ten edges within 0.03 ns) in 1333 s of CPU with about ten simulations beside it, and agree at ss_hot read 0.142% of full scale in 2334 s of CPU for its three runs (`signoff sim` on private copies of the working tree).
+
+The CI run of 13ab74a (section 2.6) then gave, with every whole-driver figure made at the settings that place the sample:
+
+| Corner | drive gain (V/V) | load power (mW) | efficiency (%) | drive edge_to_sample (ns), ten edges within | model edge_to_sample (ns) | difference (ns) | agree (% of FS) | sample spread (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.03542 | 50.19 | 82.37 | 90.995, 0.01 | 90.743 | +0.252 | 0.139 | 0.034 |
+| ss_hot | 3.11642 | 49.95 | 82.76 | 93.119, 0.03 | 92.788 | +0.331 | 0.145 | 0.023 |
+| ss_cold | 3.09716 | 50.00 | 84.29 | 93.095, 0.02 | 92.861 | +0.234 | 0.142 | 0.028 |
+| ff_cold | 2.96438 | 49.98 | 80.95 | 89.217, 0.04 | 89.017 | +0.200 | 0.198 | 0.040 |
+
+Idle read 6.22 mW at tt (6.41 mW at the harness's settings in the CI run of 4f5dc95), and the model bench 85.58, 86.61, 86.82 and 82.46 dB of SNDR and 92.06, 92.74, 95.81 and 92.86 dB of 217 Hz ripple rejection (87.6, 96.0, 93.5 and 92.1 dB in the CI run of 4f5dc95; the change at tt and ss_hot, with the switches per finger, was not analysed). drive's ten edges now agree within 0.04 ns, but drive's edge_to_sample lies 0.20 to 0.33 ns above the model bench's at every corner, so `sample_timing_agreement` stays listed. The sample itself is not the cause: the whole driver samples 0.008 to 0.087 ns after the model's t_a (the sampletime bench of the same run against the model bench). From the waveforms of the kept-settings runs above (mean over periods 24 to 63 at 0.42 V), the difference splits in two:
+
+| Corner | lnch after the clock rise, whole driver against the model's t_launch (ns) | hard edge after lnch, whole driver against the deadtime bench at +40 mA (ns) |
+|---|---|---|
+| tt | 11.852 against 12.001 | 4.594 against 4.686 |
+| ss_hot | 16.303 against 16.495 | 5.997 against 6.131 |
+| ss_cold | 14.738 against 14.901 | 5.100 against 5.140 |
+| ff_cold | 8.678 against 8.795 | 3.700 against 3.791 |
+
+lnch comes 0.12 to 0.19 ns earlier in the whole driver than in the model bench's clock-generator run, which loads lnch with 50 fF where the bridge's clock buffer (1 and 2 um gates) takes a few femtofarads; and the hard edge follows lnch 0.04 to 0.13 ns sooner than in the deadtime bench, whose lnch comes from a 50 ohm source with 1 ns edges and whose load current comes from a stiff source with the filter disconnected. Both are the model's block runs not seeing the load and the edge that the whole driver gives, and neither was changed in this work: a change of the model bench changes the model's figures and needs another whole CI run. The next step is to load lnch in the model's clock-generator run with the bridge's own clock buffer and to drive the deadtime bench's lnch through the clock generator's last stage.
 
 ## 3. Longer runs
 
 The longer runs are make targets outside CI. Their results are recorded here, with the run that made them. ota1 and sc1 are extracted in all of them and the other blocks are schematics, unless a line says otherwise.
 
-Every run of this section was made with the harness's settings (reltol 1e-3, trtol 10), which misplace the sample from period to period, and with the clock generator before its timing chains were loaded (section 2.9). None has been rerun since, and `signoff/pending` lists them (`longer_runs`).
+Every run of this section was made with the harness's settings (reltol 1e-3, trtol 10), which misplace the sample from period to period, and with the clock generator before its timing chains were loaded (section 2.9), except the clock-stop and power-up runs marked as made at 13ab74a, which run at the settings that place the sample (section 2.10) on the present circuit. The others have not been rerun, and `signoff/pending` lists them (`longer_runs`).
 
 **Clock stop** (`make clock-stop`, bench clockstop at ff_cold, ss_hot and ss_cold). The whole driver runs at 0.42 V of input, and the clock stops low and then high after 40 periods, about 7.7 us into the run. The bridge must be off within 1 us of the last clock edge, and the load DC must be under 10 mV in the microsecond after 10 us of stop. The table below gives the tree before the lock flag (ff_cold and ss_hot) and, for ff_cold and ss_cold, the runs with the flag, `signoff sim signoff/calmloop.toml clockstop --corner ff_cold` and `--corner ss_cold`. ss_hot was not run with the flag.
 
@@ -327,6 +382,17 @@ With the flag the clock returns 97 periods after the start (18.95 us, with a fal
 
 In three of the four stops run rises at the rising clock edge after lock (in period 12 or 11 of the restart) and the first bridge edge follows 2 to 3 ns after run. After the stop high at ff_cold run rose 4.5 ns after lock, 17 ns after a falling clock edge with ck low, and the slave of the run register followed its master, which the clock generator's own bench (tighter solver settings, no device bypass) never showed at any corner. The cause was not found, and the ff_cold stop-high case is open. The firing step of 0.62 ns there falls on periods 8 and 9, where the clkgen bench reads the sample locked from period 3, so the whole driver's solver settings may be placing the ramp crossing loosely as well. The load settles with the filter within 0.3 us in three stops and 0.97 us later than the filter alone after the stop low at ss_cold. Once the loop runs, the sample of the whole driver fires 1.5 to 2.4 ns earlier than before run in three of the stops and 0.23 ns later in the fourth (the open sample_timing_agreement item), so the lock count against the 13th firing reads 12 in every stop, and the clkgen bench holds the lock figure instead.
 
+At 13ab74a (`signoff sim signoff/calmloop.toml clockstop --corner ff_cold,ss_cold -j 2` on a copy of that tree, every period at reltol 2.5e-4 and trtol 1, switches per finger) the same bench reads as below; here the whole driver's own sample gives the lock count, against the 13th firing of the restart.
+
+| Corner, stop | off after stop (ns) | load DC after 10 us (mV) | lock (ns) | run (ns) | first edge (ns) | lock count (periods) | run in period | firing step before run (ns) | firing shift once running (ns) | load settling (us) | filter alone (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold, low | 364.96 | 2.61 | 2252.8 | 2345.3 | 2346.9 | 4 | 12 | 0.008 | -0.023 | 16.01 | 15.82 |
+| ff_cold, high | 366.28 | 2.87 | 2186.4 | 2247.6 | 2249.3 | 3 | 11 | 0.033 | +0.045 | 16.01 | 15.82 |
+| ss_cold, low | 533.94 | 4.53 | 2271.4 | 2345.7 | 2348.1 | 6 | 12 | 0.003 | +0.008 | 16.40 | 15.82 |
+| ss_cold, high | 534.88 | 4.97 | 2208.1 | 2248.1 | 2250.5 | 4 | 11 | 0.008 | +0.045 | 16.40 | 15.82 |
+
+In every stop run now rises at the first rising clock edge after lock (40 to 92 ns after it) and the first bridge edge follows 1.7 to 2.4 ns after run; the stop-high case at ff_cold, where run had followed lock by 4.5 ns in the low clock phase, does not recur, so that case was the harness's settings. The sample locks 3 to 6 periods after the return, within the 11 or 12 of the count, and its firing moves by 0.045 ns or less between the periods before run and once the loop runs (it moved by 1.5 to 2.4 ns at the harness's settings). The load settles 0.19 us (ff_cold) and 0.58 us (ss_cold) later than the filter alone after the first edge. ss_hot was not run.
+
 A first version of the bench averaged the load from 4 to 9 us after the stop and read 28 to 29 mV. That is the filter discharging through the 32 ohm load (tau about 1.8 us), not an offset, so the window was moved to the end of the 10 us stop.
 
 **Power-up with en tied high** (`make power-up`, bench powerup at ss_cold and ff_cold). Both supplies ramp from 0 in 10 us with en tied to vdd, so only the bias-ready flag holds the loop off. The table below gives the time at which rdy rises, the time from rdy to run and to the first bridge edge (the bridge differential passing VDD/2), and the largest gate drive of any of the four switches before rdy (vgs for the n switches, vddp - vg for the p switches).
@@ -346,6 +412,8 @@ The gate drive stays below the 0.6 V at which a switch passes 1 mA at the fastes
 | ff_cold | with the rdy presets | 7.93 | 9.68 | 1835 | 1837 | 0.293 | 45.7 |
 
 rdy now rises at 10.37 us at ss_cold against 7.65 us in the first table, on a bias block that has changed since. With the rdy presets the count starts when rdy rises, but the flag does not yet hold at power-up. At ss_cold the sample fires 91.9, 93.3, 89.8 and 90.8 ns after the clock rise in the first four running periods against 89.9 ns at the end, which looks like the whole driver's loose placement of the ramp crossings rather than a loop still moving. At ff_cold it fires 43.0, 43.2, 64.8 and 88.5 ns against 87.8 ns, so ctl was still near its preset when run rose at 9.77 us, while the supply was still ramping (3.6 V at 10 us). The cause was not found and the power-up case stays open. A first version of the deck set its ramp and en parameters before including the harness, whose defaults then replaced them; it ran an ordinary start and read rdy at 7 ps. The parameters now follow the include.
+
+At 13ab74a (`signoff sim signoff/calmloop.toml powerup --corner ss_cold,ff_cold -j 2` on a copy of that tree, at the settings that place the sample) ss_cold reads rdy at 10.52 us, lock at 12.82 us, run 2374.9 ns and the first edge 2377.5 ns after rdy, 0.298 V of gate drive before rdy and a sample error at run of 0.06 ns. ff_cold reads rdy at 7.96 us, lock at 9.68 us, run 1811.4 ns and the first edge 1813.2 ns after rdy, 0.297 V before rdy and a sample error at run of 46.1 ns. So the ff_cold case is not the harness's settings: the count ends while the supply is still ramping (3.6 V at 10 us) and the sample has not locked, and the power-up case stays open (`lock_at_power_up`).
 
 **En release** (`make en-release`, bench enrelease at tt). Idle power with en released after 1, 2 and 5 us, each averaged over the last 128 of its own 256 periods, must agree within 0.2 mW, and the filter common mode must stay within 50 mV of VDD/2. The table below gives each run with the rising edges of outp in its window.
 
@@ -391,7 +459,7 @@ Against the W = 1 point of 0.47 T (91.8 ns), the corners at 50% lie within -1.9 
 
 The transfer does not settle at ss_cold. The slow cases are those where the constant-gm bias current falls to 6.2 to 6.3 uA with high poly resistance (ss_cold, and ff with high R and C at 11.4%); with low R and C it is 0.2 to 0.3%. This stays listed in `signoff/pending` as `cfb_transfer_settling`.
 
-**Loop model: level, ripple and the tau, duty and supply sweep** (`make model-level`, `make model-ripple`, `make model-sweep`, block parameters of the model run at 5c9162a in `tests/cases/model_corner_*.json`, with the sample timed from the clock fall as built then). tt peaks at 88.5 dB at -3 dBFS with 92.4 dB of dynamic range; ss_hot peaks at 82.0 dB at -6 dBFS and falls to 72.2 dB at full scale as the dead-time error grows with the current (89.0 dB of dynamic range). 100 mV of ripple on VDDP from 100 Hz to 20 kHz is rejected by at least 78.1 dB (ff_cold, 217 Hz). The sweep of tau, duty and supply on the tt parameters gives 81.9 to 86.9 dB with fixed edges, below the 88.5 dB mean that the plan aimed at, and 66.9 to 77.5 dB at 45% and 55% duty with current-dependent edges, which the locked sample now removes (section 1.1). At a DC input the loop runs away at 1.1 of full scale at ss_hot and ss_cold (modulation index about 0.89) and holds up to 1.05 of full scale at every corner. These runs were not repeated with the locked sample.
+**Loop model: level, ripple and the tau, duty and supply sweep** (`make model-level`, `make model-ripple`, `make model-sweep`, block parameters of the model run at 5c9162a, as then recorded in `tests/cases/model_corner_*.json` (re-recorded at 13ab74a since), with the sample timed from the clock fall as built then). tt peaks at 88.5 dB at -3 dBFS with 92.4 dB of dynamic range; ss_hot peaks at 82.0 dB at -6 dBFS and falls to 72.2 dB at full scale as the dead-time error grows with the current (89.0 dB of dynamic range). 100 mV of ripple on VDDP from 100 Hz to 20 kHz is rejected by at least 78.1 dB (ff_cold, 217 Hz). The sweep of tau, duty and supply on the tt parameters gives 81.9 to 86.9 dB with fixed edges, below the 88.5 dB mean that the plan aimed at, and 66.9 to 77.5 dB at 45% and 55% duty with current-dependent edges, which the locked sample now removes (section 1.1). At a DC input the loop runs away at 1.1 of full scale at ss_hot and ss_cold (modulation index about 0.89) and holds up to 1.05 of full scale at every corner. These runs were not repeated with the locked sample.
 
 **Full scale and overload** (`make full-scale` and `make burst`, benches fs19k, fs1k and burst, tree of ee1db6c with the locked sample, ota1 and sc1 extracted). A 0.8 V peak sine of 18.96 kHz (270 clock periods) runs for two signal periods after en and the second is measured. At ss_hot i1 and i2 peak at 0.294 and 0.246 V, the longest bridge state is 25 periods and the load carries 2.297 V (THD over one period -40.5 dB, an upper bound, because each one-period harmonic bin is 19 kHz wide and lies above the band); at ss_cold 0.213 and 0.105 V, 16 periods, 2.283 V and -50.6 dB. A 64-period record of the loop model at ss_hot shows odd-order distortion at full scale (HD3 -52 dBc, HD5 -55 dBc), all above 20 kHz, and -76 dBc or less at half scale. Over a quarter period of a 1 kHz full-scale sine centred on its peak (1280 periods after 64 of warm-up) the loop holds 96% high states at the peak with runs of at most 28 periods, i1 and i2 at most 0.32 V, and a gain at the peak of 3.109 V/V at ss_hot and 3.093 V/V at ss_cold. After 20 us at 1.2 of full scale the input steps to half scale: at tt the load is within 1% after 16.0 us, the settling of the external filter alone, but at ss_cold i1 and i2 wind up to 1.87 and 2.86 V and hold the bridge high for 6 us after the step, and the load stays within 1% only from 23.6 us. The driver has no overload reset, so windup costs about 8 us at the slow cold corner; this is recorded as open. The 1% band applies to the mean over 21 periods centred on each period, because at half scale the load carries about 10 mV rms of shaped noise and idle tones (2.2% to 3.7% at the peaks).
 
@@ -407,7 +475,7 @@ The transfer does not settle at ss_cold. The slow cases are those where the cons
 
 The phases agree within 0.1 degree, so both sides hold the same record, and the transistors' amplitude lies 1.2 to 1.3% above the model's, the gain gap that Cl and t_fb now close (section 1.1). The transistors' in-band error lies 26 to 30 dB above the model's, as a broad floor of about -60 to -70 dBc in every 2.5 kHz bin, and their H2 and H3 are that floor rather than distortion: taken over each signal period alone they move by up to 16 dB. The suspected cause is the sample that the harness's settings misplace in single periods (section 2.8), whose feedback error the loop does not shape. 448 periods at tt read a smoothed residual against the model of 0.995 mV with the harness's settings and 0.867 mV with reltol 1e-4 alone (where the sample still spreads by about 0.5 ns), against a seed-to-seed floor of 0.19 mV for the model, so reltol alone does not close it. Each full record took about 42 CPU-minutes a corner.
 
-The record was rerun with the loaded timing chains of section 2.9 and the settings that place the sample (reltol 5e-4 and trtol 1 from 16 periods before the signal, the warm-up at the harness's settings), over one signal period to fit the time (`make sine` with the deck as it now stands, run in a private copy of the working tree before commit). The model took its parameters from a model bench run on the same circuits (`signoff sim signoff/calmloop.toml model --corner tt` and `model/corners.py` in that copy). At tt the two sides now agree within the model's spread over its seeds.
+The record was rerun with the loaded timing chains of section 2.9 and the settings that place the sample (reltol 5e-4 and trtol 1 from 16 periods before the signal, the warm-up at the harness's settings), over one signal period to fit the time (`make sine` with the deck of f156eba, run in a private copy of the working tree before commit; the deck now switches to reltol 2.5e-4, and the switches are written per finger since, so the record has not been repeated on the present circuit). The model took its parameters from a model bench run on the same circuits (`signoff sim signoff/calmloop.toml model --corner tt` and `model/corners.py` in that copy). At tt the two sides now agree within the model's spread over its seeds.
 
 | Figure at tt, one signal period | transistors | model, seed 1 | model, 16 seeds |
 |---|---|---|---|

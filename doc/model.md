@@ -166,7 +166,7 @@ The feedback run adds about 90 s of ngspice CPU to the bench (198 s against 104 
 
 ## 7. Longer runs
 
-The longer runs start from the block parameters of the run of section 4, recorded in `tests/cases/model_corner_*.json`, and use the bench's eight records of 2^17 periods at every point. They are listed below with the script that makes each one and its user CPU time on two processes, beside other simulations on the machine.
+The longer runs below started from the block parameters of the run of section 4, as then recorded in `tests/cases/model_corner_*.json` (the files hold the model run at 13ab74a since, and `doc/error_budget.md` was regenerated from them; the other runs were not), and use the bench's eight records of 2^17 periods at every point. They are listed below with the script that makes each one and its user CPU time on two processes, beside other simulations on the machine.
 
 | Run | Command | CPU |
 |---|---|---|
