@@ -48,9 +48,10 @@ The last column names the run that covers it and its state in this cut.
        figure ``cm_excursion_mv``): the common-mode excursion is 5.6 mV in
        idle and 2.2 to 7.9 mV in drive over the corners. The en-release
        sweep (``make en-release`` at tt: en after 1, 2 and 5 us) gives
-       3.929, 3.936 and 3.726 mW, a spread of 0.209 mW against 0.2 mW, so
-       it misses and stays listed in ``signoff/pending``; the common mode
-       stays within 6.1 mV of VDD/2.
+       3.929, 3.936 and 3.726 mW on the first cut, a spread of 0.209 mW
+       against 0.2 mW; at 13ab74a, at the settings that place the sample,
+       6.429, 6.441 and 6.441 mW, a spread of 0.012 mW, with the common
+       mode within 3.2 mV of VDD/2 (design notes, section 3).
    * - 2
      - The quantization-limited SNDR came from one short record. Over ten
        tone placements it is 85.4 to 86.6 dB, 84.5 dB with the 1.3 T

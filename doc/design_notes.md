@@ -433,6 +433,16 @@ The spread is 0.137 mW, so the check holds. The power follows the number of brid
 
 The spread is 0.310 mW, so the 0.2 mW check fails with the flag. The runs with en at 1 and 2 us start the loop at the same clock edge and differ only in where their windows fall, 1 us apart, so the power follows the number of bridge edges in the window (about 0.03 mW an edge, as before) and not the start. This is open.
 
+At 13ab74a (`signoff sim signoff/calmloop.toml enrelease --corner tt` on a copy of that tree, every period at the settings that place the sample) the three runs read as below.
+
+| en after | power (mW) | rising edges of outp in 128 periods | common-mode excursion (mV) | run after en (ns) |
+|---|---|---|---|---|
+| 1 us | 6.429 | 55 | 3.11 | 1346.0 |
+| 2 us | 6.441 | 56 | 3.11 | 346.0 |
+| 5 us | 6.441 | 56 | 3.11 | 80.4 |
+
+The spread is 0.012 mW, so the 0.2 mW check holds, and the three runs now settle into the same idle pattern (55 or 56 edges). The 0.31 mW of the earlier runs, at the harness's settings, followed edge counts of 32 to 42. The idle bench of the CI run of 13ab74a read 6.22 mW over the same window, after its warm-up at looser settings; it does not count edges, so whether that 0.21 mW is a different idle pattern was not checked.
+
 **Both ends of the clock duty** (`make edge-to-sample`, bench drive at ss_hot and ff_cold with 45% and 55% duty). The table below comes from the tree before the locked sample, when the sample was timed from the falling clock edge, so the duty moved it. It has not been repeated with the locked sample; the clkgen bench now reads a spread of 0.06 to 0.19 ns over the three duties at the four corners (row sample_duty_spread). In the CI run of ee1db6c at 50% duty the drive bench reads edge_to_sample_ns of 87.99, 91.20, 91.03 and 88.76 ns at tt, ss_hot, ss_cold and ff_cold, 0.6 to 2.6 ns earlier than the model bench (`signoff/pending`, sample_timing_agreement).
 
 | Corner | duty | edge_to_sample_ns | gain_vv | p_load_mw |
