@@ -356,6 +356,8 @@ Idle read 6.22 mW at tt (6.41 mW at the harness's settings in the CI run of 4f5d
 
 lnch comes 0.12 to 0.19 ns earlier in the whole driver than in the model bench's clock-generator run, which loads lnch with 50 fF where the bridge's clock buffer (1 and 2 um gates) takes a few femtofarads; and the hard edge follows lnch 0.04 to 0.13 ns sooner than in the deadtime bench, whose lnch comes from a 50 ohm source with 1 ns edges and whose load current comes from a stiff source with the filter disconnected. Both are the model's block runs not seeing the load and the edge that the whole driver gives, and neither was changed in this work: a change of the model bench changes the model's figures and needs another whole CI run. The next step is to load lnch in the model's clock-generator run with the bridge's own clock buffer and to drive the deadtime bench's lnch through the clock generator's last stage.
 
+One model bench run at tt on a private copy of 13ab74a, with the 50 fF on lnch replaced by the bridge's clock-buffer inverter (1/0.5 um n, 2/0.5 um p) driving 10 fF, read t_launch_ns 11.86 (the whole driver's 11.852) and edge_to_sample_ns 90.882, 0.113 ns short of drive's 90.995; sndr_db moved from 85.58 to 85.59 and psrr_217_db from 92.06 to 94.02. It was not adopted in this work, and the other corners were not run.
+
 ## 3. Longer runs
 
 The longer runs are make targets outside CI. Their results are recorded here, with the run that made them. ota1 and sc1 are extracted in all of them and the other blocks are schematics, unless a line says otherwise.
