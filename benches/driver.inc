@@ -13,9 +13,9 @@
 * settings used before (reltol 1e-3, trtol 10) a whole ramp or detector
 * transition passed inside one 5 ns step, and the sample moved by up to 6.7 ns
 * from period to period. At reltol 2.5e-4 and trtol 1 the sample moves by
-* 0.04 to 0.07 ns over 40 periods at every corner and lies within 0.06 ns of a
-* tight reference in each period; reltol 5e-4 read 0.074 to 0.108 ns at
-* ff_cold with the input moved by 0.1 uV (design notes 2.10). chgtol 1e-13
+* 0.023 to 0.040 ns over 40 periods at the four corners and lies within
+* 0.043 ns of a tight reference in each period; reltol 5e-4 read 0.074 to
+* 0.108 ns at ff_cold with the input moved by 0.1 uV (design notes 2.10). chgtol 1e-13
 * holds only because every node of the timing chains carries 55 fF and the
 * launch and run flip-flops hold their nodes with keepers. KLU and device
 * bypass save time. driver_run.inc runs the warm-up of the long benches looser.
