@@ -32,7 +32,7 @@ The figures below come from `.ci/run` of commit 13ab74a in a clean clone with an
 | output offset, 3 sigma of 30 seeds | -20 to 20 mV | -6.41 to 7.37 mV | tt | extracted ota1 and sc1 |
 | spread of the Cs and Cfb sample over 45 to 55% duty | at most 0.5 ns | 0.013 to 0.030 ns | all four | schematic |
 | run released after the lock flag, periods after lock | at least 1 | 2 to 8 | all four | schematic |
-| spread of the sample over 40 periods of the whole driver | at most 0.1 ns | 0.023 to 0.040 ns | all four | transistors |
+| spread of the sample over 40 periods of the whole driver (vss on the board ground) | at most 0.1 ns | 0.023 to 0.040 ns | all four | transistors |
 | stretch: SNDR, 217 Hz ripple rejection | 90 dB, 70 dB | 86.61 dB, 92.1 to 95.8 dB | ss_hot, all four | loop model |
 
 Every row of the main configuration is met at the corners it names, both planted faults are caught (a stronger low-side turn-on stage fails the dead-time row, an ffcomp capacitor left at its planned size fails loop_k2), and so is the layout fault of the ota1 configuration (LVS). The run ended SIGNOFF PASS for all three configurations, with 129 tests passed, in 1 h 2 min 57 s of wall time and 430 CPU-minutes on 8 cores, with three tight reference runs beside it for its first half hour, which misses the 30 minutes aimed at: a whole-driver run at the settings that place the sample takes 16 to 18 CPU-minutes with that load beside it. The loop leaves its en-low state only after a lock flag of the clock generator, a switched-capacitor count of 11 or 12 clock periods from the clock's return, rdy or power-up. The loop model charges the capacitance that Cfb's plates and switches really take from the prefilter (4.12 pF a side at tt against 3.77 pF of Cfb), at the mean instant of that charge, and the DC agreement is within the 0.25% of full scale aimed at, at every corner. Open items are listed in `signoff/pending`: drive's edge_to_sample_ns lies 0.20 to 0.33 ns above the model bench's (the model's block runs put lnch and the hard edge late, `doc/design_notes.md`, section 2.10); one whole-driver run takes over 4 CPU-minutes; at power-up with en tied high at ff_cold the lock count ends while the supply still ramps and the sample fires 46 ns early at run; of the longer runs only clock-stop (ff_cold and ss_cold, where the loop now starts only after lock, within 0.6 us of the filter's own settling), power-up and en-release (a spread of 0.012 mW over en at 1, 2 and 5 us, against 0.2 mW) have been rerun at the present settings. A -6 dBFS, 5 kHz sine on the transistors at tt, over one signal period with the sample placed, reads its in-band error at -79.8 dBc against -71.2 to -88.3 dBc for the loop model over 16 seeds on the same record (`doc/design_notes.md`, section 3; made before the switches were written per finger); ss_hot has no such record yet. The loop model puts ff_cold at 82.5 dB, set by the quantization share of a 0.75 T prefilter (not a row). The longer runs are recorded in `doc/design_notes.md`, section 3, and in the datasheet.
@@ -49,7 +49,7 @@ The whole driver is the subcircuit `calmloop` in `circuits/calmloop.spice`.
 | outp, outn | output | bridge outputs to the external LC filter |
 | vdd | supply | modulator supply, 3.3 V |
 | vddp | supply | bridge supply, 3.3 V |
-| vss | ground | common ground |
+| vss | ground | common ground; every whole-driver figure is made with it on the board ground (datasheet, section 3) |
 
 The driver also holds itself in the en-low state while the bias is not ready and when clk has stopped for about four periods.
 

@@ -28,7 +28,7 @@ The whole driver is the subcircuit `calmloop` in `circuits/calmloop.spice`, with
 | outp, outn | output | bridge outputs to the external LC filter |
 | vdd | supply | modulator supply |
 | vddp | supply | bridge supply |
-| vss | ground | common ground |
+| vss | ground | common ground; every whole-driver figure is made with it on the board ground (datasheet, section 3) |
 
 The driver also holds itself in the en-low state while the bias is not ready and when clk has stopped for about four periods.
 
@@ -47,7 +47,7 @@ The driver is specified over the conditions in the following table. The sign-off
 | load, with 15 nF across | | 32 | | ohm |
 | external filter, each side | | 90 uH with 0.5 ohm, 80 nF to ground | | |
 
-Every whole-driver testbench feeds the input through 100 ohm per side, the clock through 50 ohm with 1 ns edges and each supply through 50 mohm and 1 nH. The input common mode was simulated at 1.65 V only. The clock duty was simulated at 45% and 55% at ss_hot and ff_cold (design notes, section 3), and at 50% everywhere else.
+Every whole-driver testbench feeds the input through 100 ohm per side, the clock through 50 ohm with 1 ns edges and each supply through 50 mohm and 1 nH, and takes vss to the board ground with no lead. With 50 mohm and 1 nH on vss as well, the bridge current moves the Cs and Cfb sample in every period with a bridge edge and the sample-spread row fails, and the loop model, which holds the sample fixed, does not cover that case. The input common mode was simulated at 1.65 V only. The clock duty was simulated at 45% and 55% at ss_hot and ff_cold (design notes, section 3), and at 50% everywhere else.
 
 ## 4. Sign-off figures
 
